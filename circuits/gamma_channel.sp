@@ -1,0 +1,36 @@
+* Gamma-band energy-extractor channel
+.subckt gamma_channel vdd gnd iin iout ibp iref trim0 trim1 trim2 trim3 trim4 trim5
+* bias
+xcore vdd gnd vbpc bias_core
+xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 itrim bias_trim
+xmir vdd gnd itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+
+* band selection
+xlog vdd gnd iin vdc vbn log_compressor
+xbp vdd gnd iin vbpo vdc vbn vbp bandpass
+
+* expanded band, one copy for the squarer and one for the trim test port
+xexps vdd gnd vbpo vdc vbn ix exp_expander
+xexpt vdd gnd vbpo vdc vbn ibp exp_expander
+
+* energy
+xsq vdd gnd vbpo ix vdc vbn vlpin squarer
+
+* low-pass compressor, pedestal and low-pass
+xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u win=0.5u
+xped vlpin vbn_lp gnd gnd sg13_hv_nmos w=1.67u l=5u   ; I_ped 100 pA keeps LOG_lp class A under a negative squarer offset
+xlp vdd gnd vlpin vlpo vdc_lp vbn_lp vbp_lp lowpass
+
+* output expander
+xexpo vdd gnd vlpo vdc_lp vbn_lp iout exp_expander wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
+
+* reference output, a copy of I0_lp plus I_ped for the next stage to subtract
+xref0 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u    ; I0_lp
+xref1 iref vbp_lp vdd vdd sg13_hv_pmos w=1.67u l=5u   ; I_ped
+
+* wire estimates
+cw_vbpo vbpo gnd 20f
+cw_vlpin vlpin gnd 10f
+cw_vlpo vlpo gnd 10f
+cw_ix ix gnd 5f
+.ends gamma_channel

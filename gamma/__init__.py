@@ -1,0 +1,1 @@
+# Gamma channel design tools
