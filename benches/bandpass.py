@@ -14,8 +14,8 @@ def main():
     # Trim at the production test condition
     result = channel.run_trim()
     report("trim_code", result.code)
-    report("f0_mid_hz", result.f0_mid)
-    report("f0_trimmed_hz", result.f0_trimmed)
+    report("f0_mid_hz", result.f0_mid_hz)
+    report("f0_trimmed_hz", result.f0_trimmed_hz)
 
     # Hold the code at the run's own temperature and supply
     progress(f"measure at {channel.temp} C and {channel.vdd} V")
@@ -23,7 +23,7 @@ def main():
     channel.set_code(result.code)
     frequency, response = channel.sweep()
     estimate = trim.estimate_f0(frequency, response)
-    report("f0_hz", estimate.f0)
+    report("f0_hz", estimate.f0_hz)
     report("q", estimate.q)
     report("peak_gain", estimate.gain)
 

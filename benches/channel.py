@@ -17,8 +17,8 @@ def main():
     # Trim at the production test condition
     result = channel.run_trim()
     report("trim_code", result.code)
-    report("f0_mid_hz", result.f0_mid)
-    report("f0_trimmed_hz", result.f0_trimmed)
+    report("f0_mid_hz", result.f0_mid_hz)
+    report("f0_trimmed_hz", result.f0_trimmed_hz)
 
     # Zero-input output and reference at the run's conditions
     channel.conditions(channel.temp, channel.vdd)

@@ -2,9 +2,12 @@
 
 .subckt bias_mirrors vdd gnd itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp
 
-* Trim input, 10:1 unit diodes
-vprobe_trim itrim vbn 0
-xdn1 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
+* Join the trim input to the NMOS gate line
+* The two pins are one net. A 1 ohm resistor joins them because a subcircuit cannot list one node under two port names.
+rjoin itrim vbn 1
+
+* Divide the trim current by 10 into the I0 line
+xdn1 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1           ; I0 unit, ten in parallel give the 10:1
 xdn2 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
 xdn3 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
 xdn4 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
@@ -15,13 +18,13 @@ xdn8 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
 xdn9 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
 xdn10 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
 
-* PMOS line, I0
-xnvbp vbp vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdp vbp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1
+* Turn I0 into the PMOS line
+xnvbp vbp vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
+xdp vbp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1            ; PMOS I0 unit, thick oxide for no gate leakage
 
-* Low-power NMOS line, I0/10
-xpvbnlp vbn_lp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1
-xdnlp1 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
+* Divide I0 by 10 into the low-power NMOS line
+xpvbnlp vbn_lp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1     ; one PMOS I0 leg
+xdnlp1 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; low-power unit, ten in parallel give I0/10
 xdnlp2 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 xdnlp3 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 xdnlp4 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
@@ -32,21 +35,21 @@ xdnlp8 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 xdnlp9 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 
-* Low-power PMOS line, I0/10
-xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
+* Turn I0/10 into the low-power PMOS line
+xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
+xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1  ; low-power PMOS unit
 
-* Common-mode level, I0
-xpvx nvx nvx vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xpvdc vdc vdc nvx nvx sg13_lv_pmos w=2u l=20u ng=1
-xnvdc vdc vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
+* Stack the common-mode level at I0
+xpvx nvx nvx vdd vdd sg13_lv_pmos w=10u l=1u ng=1          ; wide and short, so Vx stays small
+xpvdc vdc vdc nvx nvx sg13_lv_pmos w=2u l=20u ng=1         ; same exponential unit as the core, own well
+xnvdc vdc vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
 
-* Low-power common-mode level, I0/10
-xpvxlp nvx_lp nvx_lp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xpvdclp vdc_lp vdc_lp nvx_lp nvx_lp sg13_lv_pmos w=0.5u l=50u ng=1
-xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
+* Stack the low-power common-mode level at I0/10
+xpvxlp nvx_lp nvx_lp vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; a tenth of the W/L of xpvx for a tenth of the current
+xpvdclp vdc_lp vdc_lp nvx_lp nvx_lp sg13_lv_pmos w=0.15u l=15u ng=1 ; a tenth of the W/L of xpvdc, so vdc_lp tracks vdc
+xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
 
-* Wire estimates
+* Estimate wire loads
 cw_vbn vbn gnd 10f
 cw_vbp vbp gnd 10f
 cw_vbn_lp vbn_lp gnd 10f

@@ -45,7 +45,7 @@ def testbench_lines(root, vdd, reltol):
     lines += [
         "",
         "* electrode amplifier output",
-        "isig 0 in dc 0 ac 1 sin(0 0 50)",
+        "isig in 0 dc 0 ac 1 sin(0 0 50)",
         "rsrc in 0 100g",
         "csrc in 0 1p",
         "",
@@ -60,7 +60,9 @@ def testbench_lines(root, vdd, reltol):
 class Channel:
     """One channel in one ngspice session, so that every analysis sees the same mismatch draw."""
 
-    def __init__(self, workdir=None, floor=False):
+    def __init__(self, workdir=None, floor=None):
+        if floor is None:
+            floor = os.environ.get("GAMMA_FLOOR") == "1"
         self.root = pathlib.Path.cwd()
         self.workdir = pathlib.Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
         self.temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
@@ -72,9 +74,9 @@ class Channel:
         self.session = Session(deck)
         self.session.run("save all")
 
-        # The state capacitors take 100 ms to leave the collapsed state, so the
+        # The state capacitors take up to 0.5 s to leave the collapsed state, so the
         # operating point comes from a long pseudo-transient
-        self.session.run("optran 0 0 0 100u 300m 0")
+        self.session.run("optran 1 1 0 100u 1 0")
         self.code = None
         self.conditions(TRIM_TEMP, TRIM_VDD)
         self.set_code(trim.MID_CODE)
@@ -152,6 +154,7 @@ class Channel:
 def zero_output(channel, stop=0.1, periods=5):
     """Mean zero-input output and reference over the last whole periods of a 50 Hz record."""
     time, current = channel.tone(0.0, 50.0, stop)
-    iout = measure.window_mean(time, current["iout"], 50.0, periods)
-    iref = measure.window_mean(time, current["iref"], 50.0, periods)
+    # A silent record is settled output against zero
+    iout = measure.settled_output(time, current["iout"], 50.0, 0.0, periods=periods)
+    iref = measure.settled_output(time, current["iref"], 50.0, 0.0, periods=periods)
     return iout, iref

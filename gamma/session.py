@@ -3,7 +3,6 @@
 import ctypes
 import os
 import pathlib
-import threading
 
 import numpy as np
 
@@ -15,6 +14,7 @@ ERROR_PATTERNS = (
     "error",
     "timestep too small",
     "aborted",
+    "interrupted",
     "singular matrix",
     "no convergence",
     "iteration limit",
@@ -22,10 +22,16 @@ ERROR_PATTERNS = (
     "could not find",
     "unknown model type",
     "no such vector",
+    "no such command",
 )
 
 # Scale vector of each plot type
-SCALES = {"tran": "time", "ac": "frequency", "noise": "frequency", "dc": ("v-sweep", "i-sweep", "temp-sweep", "res-sweep")}
+SCALES = {
+    "tran": ("time",),
+    "ac": ("frequency",),
+    "noise": ("frequency",),
+    "dc": ("v-sweep", "i-sweep", "temp-sweep", "res-sweep"),
+}
 
 
 class SimulationError(Exception):
@@ -51,7 +57,8 @@ def check_analysis(lines, previous_plot, plot, seen_plots, scale, stop, vectors)
         last = float(np.real(scale[-1]))
         first = float(np.real(scale[0]))
         rising = last >= first
-        reached = abs(last - stop) <= 1e-6 * abs(stop) or (last > stop if rising else last < stop)
+        tolerance = 1e-6 * max(abs(stop), abs(last - first))
+        reached = abs(last - stop) <= tolerance or (last > stop if rising else last < stop)
         if not reached:
             raise SimulationError(f"plot {plot} stops at {last:.6g}, expected {stop:.6g}")
 
@@ -105,7 +112,7 @@ class _Engine:
         self.exited = None
         self.seen_plots = set()
         self.osdi_loaded = False
-        self.lock = threading.Lock()
+        self.owner = None
 
         # Bind the shared library
         library = ctypes.CDLL(library_path)
@@ -134,6 +141,7 @@ class _Engine:
             _BGThreadRunning(lambda running, ident, user: 0),
         )
         library.ngSpice_Init(*self._callbacks, None)
+        self.startup_lines = list(self.lines)
 
     def _print(self, text, ident, user):
         line = text.decode(errors="replace") if text else ""
@@ -152,11 +160,13 @@ class _Engine:
         if self.exited is not None:
             raise SimulationError(f"ngspice has exited with status {self.exited}")
         mark = len(self.lines)
-        status = self.library.ngSpice_Command(text.encode())
+
+        # The return code is 0 even for a failed command, so only the printed lines tell
+        self.library.ngSpice_Command(text.encode())
         lines = self.lines[mark:]
         if self.exited is not None:
             raise SimulationError(f"ngspice exited with status {self.exited} on '{text}'")
-        return status, lines
+        return lines
 
     def current_plot(self):
         name = self.library.ngSpice_CurPlot()
@@ -209,7 +219,13 @@ class Session:
         if not self.deck.is_file():
             raise SimulationError(f"no deck at {self.deck}")
         self.engine = engine(library_path)
+        self.engine.owner = self
         self.log = []
+
+        # A startup file in the working directory runs during init
+        errors = find_errors(self.engine.startup_lines)
+        if errors:
+            raise SimulationError(f"ngspice startup (.spiceinit) failed: {errors[0].strip()}")
 
         # Load the PDK models once per process
         if not self.engine.osdi_loaded:
@@ -231,8 +247,14 @@ class Session:
         self.run(f"source {self.deck.resolve()}")
         self.engine.seen_plots.update(self.engine.plots())
 
+    def _check_owner(self):
+        # libngspice runs whichever circuit was sourced last
+        if self.engine.owner is not self:
+            raise SimulationError(f"another session has loaded its deck since {self.deck.name}")
+
     def run(self, command):
-        _, lines = self.engine.command(command)
+        self._check_owner()
+        lines = self.engine.command(command)
         self.log.extend(lines)
         errors = find_errors(lines)
         if errors:
@@ -243,28 +265,34 @@ class Session:
         return self.run(f"alter {device} {value}")
 
     def analysis(self, command, stop=None):
+        self._check_owner()
         previous = self.engine.current_plot()
         seen = set(self.engine.seen_plots)
-        _, lines = self.engine.command(command)
+        lines = self.engine.command(command)
         self.log.extend(lines)
         plot = self.engine.current_plot()
+        created = [name for name in self.engine.plots() if name not in seen]
+        self.engine.seen_plots.update(created)
         if plot:
             self.engine.seen_plots.add(plot)
 
-        # Gather the new plot
+        # Gather every plot the command made (noise makes a spectrum and a total)
         vectors = {}
         scale = None
         if plot and plot != previous and plot not in seen:
-            for name in self.engine.vector_names(plot):
-                vectors[name] = self.engine.vector(f"{plot}.{name}")
-            candidates = SCALES.get(plot.rstrip("0123456789"), ())
-            candidates = (candidates,) if isinstance(candidates, str) else candidates
-            scale = next((vectors[name] for name in candidates if name in vectors), None)
+            for name in sorted(created, key=lambda item: item != plot):
+                values = {vector: self.engine.vector(f"{name}.{vector}")
+                          for vector in self.engine.vector_names(name)}
+                vectors.update({f"{name}.{vector}": array for vector, array in values.items()})
+                candidates = SCALES.get(name.rstrip("0123456789"), ())
+                if scale is None:
+                    scale = next((values[vector] for vector in candidates if vector in values), None)
 
         check_analysis(lines, previous, plot, seen, scale, stop, vectors)
         return plot
 
     def vector(self, name):
+        self._check_owner()
         values = self.engine.vector(name)
         if values is None:
             raise SimulationError(f"no vector {name} in plot {self.engine.current_plot()}")

@@ -1,0 +1,55 @@
+* Bias core start-up
+
+.param vdd=0.7 ramp_time=1e-5
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include circuits/bias_core.sp
+.include circuits/bias_trim.sp
+.include circuits/bias_mirrors.sp
+.options abstol=1e-17 gmin=1e-15 reltol=1e-4 method=gear
+
+* Supply ramp through the source resistance
+vsup vsup 0 pwl(0 0 {ramp_time} {vdd})
+rsup vsup vdd 100
+
+* Full bias chain at code 32, so vbpc carries its real load
+xcore vdd 0 vbpc bias_core
+xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
+xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+
+.control
+set num_threads=1
+echo "startup: supply ramp and 40 ms transient"
+tran 20u 40m 0 20u
+
+* Take the core current from the resistor drop
+let core = (v(vdd) - v(xcore.r)) / 21e6
+let last = length(time) - 1
+let final = core[last]
+echo "startup: final core current $&final A"
+
+* Find the last sample outside 10 % of the final value and interpolate to the band edge
+let outside = abs(core - final) gt 0.1 * final
+let index = vector(length(time))
+let k = vecmax(outside * index)
+let k1 = k + 1
+let above = core[k] gt final
+let edge = final * (0.9 + 0.2 * above)
+let settle = time[k] + (time[k1] - time[k]) * (edge - core[k]) / (core[k1] - core[k])
+let start_ms = settle * 1e3
+let end_time = time[last]
+if end_time < 39.9e-3
+  echo "startup: transient stopped early at $&end_time s"
+  echo "run_incomplete = 1"
+else
+  if final > 1e-9
+    echo "start_ms = $&start_ms"
+  else
+    echo "core_dead = 1"
+  end
+end
+.endc
+
+.end

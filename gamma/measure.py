@@ -1,0 +1,66 @@
+# Settled output measurements
+
+import math
+
+import numpy as np
+
+DEFAULT_PERIODS = 4
+POINTS_PER_PERIOD = 512
+
+# A difference this close to the zero-input level is below the resampling
+# error and counts as zero
+RESOLUTION = 1e-6
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasurementError("time and current must be 1-D records of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("record contains non-finite values")
+    if not (math.isfinite(zero_output) and math.isfinite(tone_hz) and tone_hz > 0):
+        raise MeasurementError("tone frequency and zero-input output must be finite")
+    if periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"periods must be a whole number, got {periods!r}")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("record time is not strictly increasing")
+
+    # Take whole periods ending at the final time
+    window = periods / tone_hz
+    end = time[-1]
+    start = end - window
+    if start < time[0] - 1e-12 * window:
+        raise MeasurementError(f"record covers {(end - time[0]) * tone_hz:.2f} periods, "
+                               f"{periods} needed")
+
+    # Resample uniformly, leaving out the end point so each period counts once
+    count = int(periods * POINTS_PER_PERIOD)
+    grid = start + window * np.arange(count) / count
+    mean = float(np.mean(np.interp(grid, time, current)))
+
+    output = mean - zero_output
+    if not output > RESOLUTION * abs(zero_output):
+        raise MeasurementError(f"settled output {output:.4g} is zero or negative")
+    return output
+
+
+def rejection_db(out_50, out_10):
+    # Both are currents, so the ratio is taken as 20 log10
+    _check_positive(out_50=out_50, out_10=out_10)
+    return 20 * math.log10(out_50 / out_10)
+
+
+def ratio(out_100, out_50):
+    _check_positive(out_100=out_100, out_50=out_50)
+    return out_100 / out_50
+
+
+def _check_positive(**values):
+    for name, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} = {value!r} is not a positive settled output")
