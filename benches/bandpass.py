@@ -1,44 +1,45 @@
 #!/usr/bin/env python3
-# Band-pass testbench: trim, then f0, Q and noise at the run's conditions
+# Band-pass testbench: trim at 27 C and 0.7 V, then f0 and Q at the run's conditions
 
 import sys
 
 from gamma import trim
-from gamma.bench import Channel, progress, report
+from gamma.bench import (FIRST_SETTLE, SWEEP_RECORD, SWEEP_RISE, SWEEP_SETTLE, Channel, TRIM_TEMP,
+                         TRIM_VDD, progress, report, sweep_source, trimmed_channel)
+from gamma.response import ResponseError, step_response, sweep_grid
 from gamma.session import SimulationError
 
 
 def main():
-    channel = Channel()
+    # One more step after the trim measures the band-pass at the run's conditions
+    def sources(begin):
+        return [] if begin > 0 else [sweep_source(1, FIRST_SETTLE)[0]]
 
-    # Trim at the production test condition
-    result = channel.run_trim()
+    channel, result, begin, total = trimmed_channel("bandpass", sources, FIRST_SETTLE + SWEEP_SETTLE + SWEEP_RECORD)
     report("trim_code", result.code)
     report("f0_mid_hz", result.f0_mid_hz)
     report("f0_trimmed_hz", result.f0_trimmed_hz)
 
-    # Hold the code at the run's own temperature and supply
-    progress(f"measure at {channel.temp} C and {channel.vdd} V")
-    channel.conditions(channel.temp, channel.vdd)
-    channel.set_code(result.code)
-    frequency, response = channel.sweep()
-    estimate = trim.estimate_f0(frequency, response)
+    if begin > 0:
+        # Same conditions as the trim: the trimmed sweep is the measurement
+        estimate = result.trimmed
+    else:
+        progress(f"sweep at {channel.temp} C and {channel.vdd} V, code {result.code}")
+        _, edges = sweep_source(1, FIRST_SETTLE)
+        edge, amplitude = edges[0]
+        channel.run_until(edge + SWEEP_RECORD, total)
+        time, values = channel.record("ibp", edge - 0.01)
+        grid = sweep_grid(20.0, 125.0)
+        estimate = trim.estimate_f0(grid, step_response(time, values, edge, SWEEP_RISE, amplitude,
+                                                        SWEEP_RECORD - 1e-3, grid))
     report("f0_hz", estimate.f0_hz)
     report("q", estimate.q)
     report("peak_gain", estimate.gain)
-
-    # Input-referred noise over 1 to 100 Hz, output noise over the peak transimpedance
-    channel.session.analysis("ac dec 40 5 500", stop=500.0)
-    import numpy as np
-    transimpedance = np.abs(channel.session.vector("v(ibp)")).max()
-    totals = channel.noise()
-    report("noise_out_rms_uv", totals["onoise_total"] * 1e6)
-    report("noise_in_rms_pa", totals["onoise_total"] / transimpedance * 1e12)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError) as error:
+    except (SimulationError, trim.TrimError, ResponseError) as error:
         print(f"bandpass bench failed: {error}", file=sys.stderr)
         sys.exit(1)

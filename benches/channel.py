@@ -4,35 +4,43 @@
 import sys
 
 from gamma import measure, trim
-from gamma.bench import Channel, progress, report, zero_output
+from gamma.bench import mean_over, progress, report, trimmed_channel
+from gamma.response import ResponseError
 from gamma.session import SimulationError
 
-TONE_STOP = 0.35
-PERIODS = 5
+SETTLE = 0.30
+ZERO = 0.10
+TONE = 0.36
 
 
 def main():
-    channel = Channel()
+    # Silence, then 50 pA, then a second 50 pA tone in phase for 100 pA
+    def sources(begin):
+        first = begin + SETTLE + ZERO
+        return [f"isig50 in 0 sin(0 50p 50 {first:.6g})", f"isig100 in 0 sin(0 50p 50 {first + TONE:.6g})"]
 
-    # Trim at the production test condition
-    result = channel.run_trim()
+    channel, result, begin, total = trimmed_channel("channel", sources, SETTLE + ZERO + 2 * TONE)
     report("trim_code", result.code)
     report("f0_mid_hz", result.f0_mid_hz)
     report("f0_trimmed_hz", result.f0_trimmed_hz)
 
     # Zero-input output and reference at the run's conditions
-    channel.conditions(channel.temp, channel.vdd)
-    channel.set_code(result.code)
-    zero, reference = zero_output(channel)
+    zero_stop = begin + SETTLE + ZERO
+    channel.run_until(zero_stop, total)
+    zero = mean_over(channel, "iout", zero_stop - ZERO, zero_stop, 50.0, 5)
+    reference = mean_over(channel, "iref", zero_stop - ZERO, zero_stop, 50.0, 5)
     report("zero_out_pa", zero * 1e12)
     report("iref_pa", reference * 1e12)
     report("ref_offset_pa", abs(zero - reference) * 1e12)
 
-    # Settled outputs
+    # Settled outputs over the last five periods of each tone
     outputs = {}
-    for amplitude in (50e-12, 100e-12):
-        time, current = channel.tone(amplitude, 50.0, TONE_STOP)
-        outputs[amplitude] = measure.settled_output(time, current["iout"], 50.0, zero, periods=PERIODS)
+    for index, amplitude in enumerate((50e-12, 100e-12)):
+        stop = zero_stop + (index + 1) * TONE
+        progress(f"tone {amplitude * 1e12:.0f} pA up to {stop:.3f} s")
+        channel.run_until(stop, total)
+        time, values = channel.record("iout", stop - TONE, stop)
+        outputs[amplitude] = measure.settled_output(time, values, 50.0, zero, periods=5)
     report("out_50pa_pa", outputs[50e-12] * 1e12)
     report("out_100pa_pa", outputs[100e-12] * 1e12)
     report("ratio_100_50", measure.ratio(outputs[100e-12], outputs[50e-12]))
@@ -41,6 +49,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError, measure.MeasurementError) as error:
+    except (SimulationError, trim.TrimError, measure.MeasurementError, ResponseError) as error:
         print(f"channel bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -40,22 +40,22 @@ vho4 ho4 0 dc {vdd-0.3}
 
 * eplus_lp
 v5 vp5 vdc_lp pwl(0 0 2m 0 2.001m 1m)
-xeplus_lp vdd 0 vp5 vdc_lp ho5 vbn_lp eplus wexp=0.15u lexp=15u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
+xeplus_lp vdd 0 vp5 vdc_lp ho5 vbn_lp eplus wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
 vho5 ho5 0 dc {vdd-0.3}
 
 * eminus_lp
 v6 vp6 vdc_lp pwl(0 0 2m 0 2.001m 1m)
-xeminus_lp vdd 0 vp6 vdc_lp ho6 vbn_lp eminus wexp=0.15u lexp=15u wfb=0.15u lfb=20u wsink=0.5u lsink=5u wmir=1u lmir=2u
+xeminus_lp vdd 0 vp6 vdc_lp ho6 vbn_lp eminus wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u wmir=1u lmir=2u
 vho6 ho6 0 dc {vdd-0.3}
 
 * log_lp
 v7 vp7 vdc_lp pwl(0 0 2m 0 2.001m 1m)
-xlog_lp vdd 0 in7 vp7 vbn_lp log_compressor wexp=0.15u lexp=15u wfb=0.15u lfb=20u wsink=0.5u lsink=5u win=0.5u
+xlog_lp vdd 0 in7 vp7 vbn_lp log_compressor wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u win=0.5u
 cin7 in7 0 1p
 
 * exp_lp
 v8 vp8 vdc_lp pwl(0 0 2m 0 2.001m 1m)
-xexp_lp vdd 0 vdc_lp vp8 vbn_lp ho8 exp_expander wexp=0.15u lexp=15u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
+xexp_lp vdd 0 vdc_lp vp8 vbn_lp ho8 exp_expander wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
 vho8 ho8 0 dc {vdd-0.3}
 
 .control

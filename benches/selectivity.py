@@ -4,26 +4,42 @@
 import sys
 
 from gamma import measure, trim
-from gamma.bench import Channel, report, zero_output
+from gamma.bench import mean_over, progress, report, trimmed_channel
+from gamma.response import ResponseError
 from gamma.session import SimulationError
 
-AMPLITUDE = 100e-12
+SETTLE = 0.30
+ZERO = 0.10
+TONE_50 = 0.36
+TONE_10 = 0.50
 
 
 def main():
-    channel = Channel()
-    result = channel.run_trim()
+    # Silence, 100 pA at 50 Hz, then the 50 Hz tone cancelled in phase and 100 pA at 10 Hz
+    def sources(begin):
+        first = begin + SETTLE + ZERO
+        second = first + TONE_50
+        return [f"isig50 in 0 sin(0 100p 50 {first:.6g})", f"icancel in 0 sin(0 -100p 50 {second:.6g})",
+                f"isig10 in 0 sin(0 100p 10 {second:.6g})"]
+
+    channel, result, begin, total = trimmed_channel("selectivity", sources, SETTLE + ZERO + TONE_50 + TONE_10)
     report("trim_code", result.code)
 
-    channel.conditions(channel.temp, channel.vdd)
-    channel.set_code(result.code)
-    zero, _ = zero_output(channel)
+    zero_stop = begin + SETTLE + ZERO
+    channel.run_until(zero_stop, total)
+    zero = mean_over(channel, "iout", zero_stop - ZERO, zero_stop, 50.0, 5)
 
-    # Average whole periods of each tone, five at 50 Hz and two at 10 Hz
-    time, current = channel.tone(AMPLITUDE, 50.0, 0.35)
-    out_50 = measure.settled_output(time, current["iout"], 50.0, zero, periods=5)
-    time, current = channel.tone(AMPLITUDE, 10.0, 0.45)
-    out_10 = measure.settled_output(time, current["iout"], 10.0, zero, periods=2)
+    # Five periods at 50 Hz, two at 10 Hz
+    stop_50 = zero_stop + TONE_50
+    progress("tone at 50 Hz")
+    channel.run_until(stop_50, total)
+    time, values = channel.record("iout", zero_stop, stop_50)
+    out_50 = measure.settled_output(time, values, 50.0, zero, periods=5)
+    stop_10 = stop_50 + TONE_10
+    progress("tone at 10 Hz")
+    channel.run_until(stop_10, total)
+    time, values = channel.record("iout", stop_50, stop_10)
+    out_10 = measure.settled_output(time, values, 10.0, zero, periods=2)
     report("out_50hz_pa", out_50 * 1e12)
     report("out_10hz_pa", out_10 * 1e12)
     report("rejection_10hz_db", measure.rejection_db(out_50, out_10))
@@ -32,6 +48,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, trim.TrimError, measure.MeasurementError) as error:
+    except (SimulationError, trim.TrimError, measure.MeasurementError, ResponseError) as error:
         print(f"selectivity bench failed: {error}", file=sys.stderr)
         sys.exit(1)

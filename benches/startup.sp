@@ -10,11 +10,11 @@
 .include circuits/bias_mirrors.sp
 .options abstol=1e-17 gmin=1e-15 reltol=1e-4 method=gear
 
-* Supply ramp through the source resistance
+* Ramp the supply through its source resistance
 vsup vsup 0 pwl(0 0 {ramp_time} {vdd})
 rsup vsup vdd 100
 
-* Full bias chain at code 32, so vbpc carries its real load
+* Load vbpc with the full bias chain at code 32
 xcore vdd 0 vbpc bias_core
 xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
 xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
@@ -34,10 +34,10 @@ echo "startup: final core current $&final A"
 let outside = abs(core - final) gt 0.1 * final
 let index = vector(length(time))
 let k = vecmax(outside * index)
-let k1 = k + 1
+let k1 = k + 1 - (k ge last)
 let above = core[k] gt final
 let edge = final * (0.9 + 0.2 * above)
-let settle = time[k] + (time[k1] - time[k]) * (edge - core[k]) / (core[k1] - core[k])
+let settle = time[k] + (time[k1] - time[k]) * (edge - core[k]) / (core[k1] - core[k] + 1e-30)
 let start_ms = settle * 1e3
 let end_time = time[last]
 if end_time < 39.9e-3

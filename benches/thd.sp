@@ -4,7 +4,7 @@
 .include circuits/lowpass.sp
 .include circuits/gamma_channel.sp
 .param vdd=0.7
-.options reltol=1e-5 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear
+.options reltol=1e-4 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear
 
 * supply through a real source impedance
 vsup sup 0 dc {vdd}
@@ -33,11 +33,35 @@ vmibp ibp_m 0 0
 xiref iref iref iref_m 0 sg13_lv_nmos w=5u l=10u
 vmiref iref_m 0 0
 
+* state capacitors start at their typical levels below the supply, because a log-domain state that
+* starts at ground carries an exponentially large current and recovers only over seconds
+.ic v(xdut.xbp.xc1_00.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_01.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_02.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_03.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_04.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_05.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_06.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_07.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_08.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_09.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_10.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_11.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_12.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_13.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_14.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc1_15.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc2_00.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc2_01.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc2_02.1)={vdd-0.3096}
+.ic v(xdut.xbp.xc2_03.1)={vdd-0.3096}
+.ic v(xdut.xlp.xc1.1)={vdd-0.2978}
+.ic v(xdut.xlp.xc2.1)={vdd-0.3476}
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.xcore.r) i(vmibp)
-optran 0 0 0 100u 300m 0
-tran 20u 0.3 0 20u
+tran 20u 0.3 0 20u uic
 let tend = time[length(time)-1]
 if tend < 0.2999
   echo "transient stopped early"

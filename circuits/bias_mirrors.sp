@@ -46,7 +46,7 @@ xnvdc vdc vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
 
 * Stack the low-power common-mode level at I0/10
 xpvxlp nvx_lp nvx_lp vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; a tenth of the W/L of xpvx for a tenth of the current
-xpvdclp vdc_lp vdc_lp nvx_lp nvx_lp sg13_lv_pmos w=0.15u l=15u ng=1 ; a tenth of the W/L of xpvdc, so vdc_lp tracks vdc
+xpvdclp vdc_lp vdc_lp nvx_lp nvx_lp sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of xpvdc
 xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
 
 * Estimate wire loads

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who took no part in it. Each row keeps the failing
+case that was shown, its severity, the fix that the design carries and the test or run that covers it. The
+status is the one at this landing, taken from the sign-off run named in the README. Cases C1 and C2 came from
+a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - Corners move rhigh by 25% and cap_cmim by 10%, so untrimmed f0 spans 0.73 to 1.46 of typical. A
+       5-bit trim of 30% leaves the slow corner 5.5% low.
+     - blocks f0_trimmed
+     - 6-bit trim, (0.55 + 0.0145 code) of nominal, one extra pin (trim5). The trim block gives 0.549,
+       0.782, 1.013, 1.246 and 1.461 at codes 0, 16, 32, 48 and 63 (bias_tt deck at tt).
+     - f0_trimmed at every corner, with the code printed by the bandpass bench. Open until the corner runs
+       pass (signoff/pending).
+   * - R2
+     - The squarer subtracts terms of several hundred pA, so a mismatch offset below -I0_lp cuts LOG_lp off.
+     - blocks ratio_100_50
+     - I_ped of four I0_lp units (111 pA) at the LOG_lp input, squarer pmos of 90 um2 and its subtracting
+       mirror of 200 um2.
+     - ratio_100_50 over 10 samples at each corner. The channel bench prints ref_offset_pa, the zero-input
+       output less the reference copy, for each sample as the squarer offset estimate.
+   * - R3
+     - Default tolerances converge log-domain nodes to 0.3 mV, which is 1% of a current, and step control
+       never acts on the large capacitors.
+     - blocks rejection_10hz
+     - Tone benches run at reltol 1e-5, vntol 1e-7, abstol 1e-17 A, gmin 1e-15 S and a 20 us maximum step.
+       A settled output of zero or less raises.
+     - make floor (channel and selectivity at tt with reltol and the step cut tenfold), pytest
+       test_measure zero and negative cases. The floor run is not recorded yet.
+   * - R4
+     - A Q of 2 peak is 0.007 dB down 1% away, so a grid-point estimate errs by half the spacing.
+     - blocks f0_trimmed
+     - f0 from a least-squares biquad fit over the whole complex sweep, checked against the phase zero.
+       The returned code is checked by one more sweep and moved by at most one step.
+     - pytest test_trim (f0 between grid points on both sides, factor of 2, inverted sign, codes out of
+       range, garbled sweeps).
+   * - R5
+     - A failed analysis leaves the previous plot in place, a cut-short transient keeps a partial plot, and a
+       failed measure keeps its old value.
+     - false passes
+     - Every analysis of a command bench goes through one check of error lines, a new plot, a scale that
+       reaches its end and finite values. Decks stop on a short record or a dead core.
+     - pytest test_session (stale plot, cut-short plot, error line, NaN).
+   * - R6
+     - A start-up figure taken against the final current of the same run passes a core stuck at zero.
+     - false passes
+     - start_ms is printed only for a final core current above 1 nA. The power, thd and command benches
+       check the core current too.
+     - startup deck at both ramps. The planted fault that disables the start-up device is not written yet
+       (signoff/pending).
+   * - R7
+     - With I_sq equal to I0 the typical output sits at the 20 pA edge of energy_out_typ.
+     - blocks energy_out_typ
+     - I_sq is its own sink of 1.07 I0, from n = 1.22 of the lv pmos 2/20 in the gm/ID table.
+     - energy_out_typ at tt, energy_out at every corner.
+   * - R8
+     - Twenty devices of 1 um2 give 1.4 pA of flicker noise.
+     - erodes noise
+     - Every lv pmos that carries I0 in the band-pass path is 2/20 um (40 um2), the hv nmos sinks 5/5 um.
+     - noise at every corner.
+   * - R9
+     - About 120 tone transients at 20 us take about 160 CPU minutes.
+     - erodes CI time
+     - Zero-input records are 0.1 s and tones 0.35 s. The bench times are recorded in doc/bench_times.rst.
+     - CI log bench times.
+   * - R10
+     - A 10 log10 reading of the rejection cannot reach 30 dB with a Q of 2.
+     - minor
+     - rejection_db is 20 log10 of the ratio of settled outputs.
+     - pytest test_measure pins 0.0107 to 39.4 dB and shows a 10 log10 variant missing it.
+   * - R11
+     - No bench produced the zero-input output before trim.
+     - minor
+     - The power bench runs at mid-code and prints zero_out_pretrim_pa.
+     - power deck.
+   * - R12
+     - The 5/10 lv nmos load sits below the 0.15 V that the port table claimed.
+     - minor
+     - The load is kept. The kit's lv nmos is near depletion, so the diode sits within a few tens of mV of
+       ground, and the output expander keeps its drain headroom there.
+     - every channel bench carries that load.
+   * - C1
+     - A fabricated channel cannot be trimmed, because no port carries the band-pass response.
+     - blocks production trim
+     - A second EXP copy of the band-pass current drives the test port ibp. The trim procedure reads only
+       ibp, through the same 5/10 lv nmos load as iout.
+     - bandpass, channel and selectivity benches trim from ibp.
+   * - C2
+     - The zero-input output follows I0 over temperature by more than the full signal, and the next stage
+       has no reference to subtract.
+     - blocks use of iout by a comparator
+     - Port iref sources five I0_lp units, a matched copy of I0_lp + I_ped.
+     - Own row ref_offset (zero-input iout less iref at most 4 pA) at every corner, which covers 0 C and
+       50 C.
