@@ -71,7 +71,7 @@ if tend < 0.3499
 end
 
 * check the bias core before any figure
-let core = (v(vdd) - v(xdut.xcore.r)) / 20e6
+let core = (v(vdd) - v(xdut.xcore.r)) / 21e6
 let core_end = core[length(core)-1]
 if core_end < 1e-9
   echo "bias core current is not above 1 nA"

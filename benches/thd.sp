@@ -67,7 +67,7 @@ if tend < 0.2999
   echo "transient stopped early"
   quit 1
 end
-let core = (v(vdd) - v(xdut.xcore.r)) / 20e6
+let core = (v(vdd) - v(xdut.xcore.r)) / 21e6
 if core[length(core)-1] < 1e-9
   echo "bias core current is not above 1 nA"
   quit 1

@@ -13,7 +13,7 @@ from gamma.session import Session, SimulationError, find_errors, write_bench
 UPPER_LEVELS = ("squarer", "bandpass", "lowpass", "gamma_channel")
 TRIM_TEMP = 27.0
 TRIM_VDD = 0.7
-CORE_RESISTOR = 20e6
+CORE_RESISTOR = 21e6
 CORE_MINIMUM = 1e-9
 STEP = 20e-6
 UT_PER_KELVIN = 8.617e-5
@@ -91,11 +91,11 @@ def channel_lines(root, temp, vdd, code, reltol, levels, sources, pedestal_ratio
         f"vsup sup 0 dc {vdd}",
         "rsup sup vdd 100",
         "",
-        "* channel with static trim pins",
+        "* channel with static trim pins, driven through 10 us edges",
         "xdut vdd 0 in iout ibp iref t0 t1 t2 t3 t4 t5 gamma_channel",
     ]
     for bit, level in enumerate(code_levels(code, vdd)):
-        lines += [f"vt{bit} t{bit}s 0 dc {level}", f"rt{bit} t{bit}s t{bit} 1k"]
+        lines += [f"vt{bit} t{bit}s 0 dc {level}", f"rt{bit} t{bit}s t{bit} 100k", f"ct{bit} t{bit} 0 100p"]
     lines += ["", "* electrode amplifier output", *sources, "rsrc in 0 100g", "csrc in 0 1p", "",
               "* next-stage input mirrors, each with an ammeter in its source"]
     for port in ("iout", "ibp", "iref"):
@@ -233,7 +233,8 @@ def trim_in_session(channel, total, start=FIRST_SETTLE, sweeps=3):
 
 def mean_over(channel, port, start, stop, tone_hz, periods):
     """Mean of a port current over the whole periods that end at `stop`."""
-    time, values = channel.record(port, start, stop)
+    # Take a margin before the window, because a sample rarely falls exactly on its start
+    time, values = channel.record(port, start - 0.2 * (stop - start), stop)
     return measure.settled_output(time, values, tone_hz, 0.0, periods=periods)
 
 
