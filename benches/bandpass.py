@@ -4,8 +4,8 @@
 import sys
 
 from gamma import trim
-from gamma.bench import (FIRST_SETTLE, SWEEP_RECORD, SWEEP_RISE, SWEEP_SETTLE, Channel, TRIM_TEMP,
-                         TRIM_VDD, progress, report, sweep_source, trimmed_channel)
+from gamma.bench import (FIRST_SETTLE, SWEEP_RECORD, SWEEP_RISE, SWEEP_SETTLE, progress, report, sweep_source,
+                         trimmed_channel)
 from gamma.response import ResponseError, step_response, sweep_grid
 from gamma.session import SimulationError
 
@@ -15,7 +15,9 @@ def main():
     def sources(begin):
         return [] if begin > 0 else [sweep_source(1, FIRST_SETTLE)[0]]
 
-    channel, result, begin, total = trimmed_channel("bandpass", sources, FIRST_SETTLE + SWEEP_SETTLE + SWEEP_RECORD)
+    # Step responses need no tone-bench step, so this bench runs at 50 us
+    channel, result, begin, total = trimmed_channel("bandpass", sources, FIRST_SETTLE + SWEEP_SETTLE + SWEEP_RECORD,
+                                                    step=50e-6)
     report("trim_code", result.code)
     report("f0_mid_hz", result.f0_mid_hz)
     report("f0_trimmed_hz", result.f0_trimmed_hz)

@@ -17,7 +17,7 @@ xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
 xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * 1 mV step with a 1 us edge on each loop's input, riding on the bias level
-vst st 0 pwl(0 0 25m 0 25.001m 1m)
+vst st 0 pwl(0 0 8m 0 8.001m 1m)
 
 * eplus_bp
 e1 vp1 st vdc 0 1
@@ -46,9 +46,9 @@ xho4 ho4 ho4 0 0 sg13_lv_nmos w=5u l=10u
 .control
 set num_threads=1
 save v(xeplus_bp.s) v(xeminus_bp.s) v(xlog_bp.s) v(xexp_bp.s) v(vdd) v(xcore.r)
-tran 1u 30m 0 1u uic
+tran 2u 12m 0 2u uic
 let tend = time[length(time)-1]
-if tend < 29.999e-3
+if tend < 11.999e-3
   echo "transient stopped early"
   quit 1
 end
@@ -59,9 +59,9 @@ if core[length(core)-1] < 1e-9
 end
 let pmmin = 90
 * eplus_bp
-meas tran s0_eplus_bp avg v(xeplus_bp.s) from=24.5m to=25m
-meas tran s1_eplus_bp avg v(xeplus_bp.s) from=29.5m to=30m
-meas tran sx_eplus_bp max v(xeplus_bp.s) from=25m to=30m
+meas tran s0_eplus_bp avg v(xeplus_bp.s) from=7.5m to=8m
+meas tran s1_eplus_bp avg v(xeplus_bp.s) from=11.5m to=12m
+meas tran sx_eplus_bp max v(xeplus_bp.s) from=8m to=12m
 let os = (sx_eplus_bp - s1_eplus_bp) / (s1_eplus_bp - s0_eplus_bp)
 if os < 1e-4
   let os = 1e-4
@@ -74,9 +74,9 @@ if pm < pmmin
   let pmmin = pm
 end
 * eminus_bp
-meas tran s0_eminus_bp avg v(xeminus_bp.s) from=24.5m to=25m
-meas tran s1_eminus_bp avg v(xeminus_bp.s) from=29.5m to=30m
-meas tran sx_eminus_bp max v(xeminus_bp.s) from=25m to=30m
+meas tran s0_eminus_bp avg v(xeminus_bp.s) from=7.5m to=8m
+meas tran s1_eminus_bp avg v(xeminus_bp.s) from=11.5m to=12m
+meas tran sx_eminus_bp max v(xeminus_bp.s) from=8m to=12m
 let os = (sx_eminus_bp - s1_eminus_bp) / (s1_eminus_bp - s0_eminus_bp)
 if os < 1e-4
   let os = 1e-4
@@ -89,9 +89,9 @@ if pm < pmmin
   let pmmin = pm
 end
 * log_bp
-meas tran s0_log_bp avg v(xlog_bp.s) from=24.5m to=25m
-meas tran s1_log_bp avg v(xlog_bp.s) from=29.5m to=30m
-meas tran sx_log_bp max v(xlog_bp.s) from=25m to=30m
+meas tran s0_log_bp avg v(xlog_bp.s) from=7.5m to=8m
+meas tran s1_log_bp avg v(xlog_bp.s) from=11.5m to=12m
+meas tran sx_log_bp max v(xlog_bp.s) from=8m to=12m
 let os = (sx_log_bp - s1_log_bp) / (s1_log_bp - s0_log_bp)
 if os < 1e-4
   let os = 1e-4
@@ -104,9 +104,9 @@ if pm < pmmin
   let pmmin = pm
 end
 * exp_bp
-meas tran s0_exp_bp avg v(xexp_bp.s) from=24.5m to=25m
-meas tran s1_exp_bp avg v(xexp_bp.s) from=29.5m to=30m
-meas tran sx_exp_bp max v(xexp_bp.s) from=25m to=30m
+meas tran s0_exp_bp avg v(xexp_bp.s) from=7.5m to=8m
+meas tran s1_exp_bp avg v(xexp_bp.s) from=11.5m to=12m
+meas tran sx_exp_bp max v(xexp_bp.s) from=8m to=12m
 let os = (sx_exp_bp - s1_exp_bp) / (s1_exp_bp - s0_exp_bp)
 if os < 1e-4
   let os = 1e-4

@@ -33,7 +33,7 @@ xsw1 itrim g1 a1 a1 sg13_hv_pmos w=2u l=5u ng=1
 xsw0 itrim g0 a0 a0 sg13_hv_pmos w=1u l=5u ng=1
 
 * Park the off legs at vdd
-* An off leg is held at vdd rather than left floating, so it carries no current and its stack nodes stay defined.
+* An off leg is held at vdd rather than left floating, so it carries no current and its node stays defined.
 xpk5 a5 t5 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xpk4 a4 t4 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xpk3 a3 t3 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
@@ -44,22 +44,22 @@ xpk0 a0 t0 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 * Balance the gate leakage on vbpc
 * A parked leg leaks about twice the gate current of a running one into vbpc, which shifts the core diode current with the code.
 * Each bit therefore has a gate-only dummy of half its leg area. The dummy is tied to vdd while the bit runs and to vbpc while it is off, so the leakage stays the same for every code.
-xbal5a bal5 vbpc bal5 vdd sg13_lv_pmos w=2u l=20.7u ng=1
+xbal5 bal5 vbpc bal5 vdd sg13_lv_pmos w=2u l=20.7u ng=1
 xbh5 bal5 g5 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl5 vbpc t5 bal5 vdd sg13_hv_pmos w=0.5u l=5u ng=1
-xbal4a bal4 vbpc bal4 vdd sg13_lv_pmos w=2u l=40.55u ng=1
+xbal4 bal4 vbpc bal4 vdd sg13_lv_pmos w=2u l=40.55u ng=1
 xbh4 bal4 g4 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl4 vbpc t4 bal4 vdd sg13_hv_pmos w=0.5u l=5u ng=1
-xbal3a bal3 vbpc bal3 vdd sg13_lv_pmos w=2u l=77.8u ng=1
+xbal3 bal3 vbpc bal3 vdd sg13_lv_pmos w=2u l=77.8u ng=1
 xbh3 bal3 g3 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl3 vbpc t3 bal3 vdd sg13_hv_pmos w=0.5u l=5u ng=1
-xbal2a bal2 vbpc bal2 vdd sg13_lv_pmos w=1u l=85.0u ng=1
+xbal2 bal2 vbpc bal2 vdd sg13_lv_pmos w=1u l=85.0u ng=1
 xbh2 bal2 g2 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl2 vbpc t2 bal2 vdd sg13_hv_pmos w=0.5u l=5u ng=1
-xbal1a bal1 vbpc bal1 vdd sg13_lv_pmos w=0.8u l=133.65u ng=1
+xbal1 bal1 vbpc bal1 vdd sg13_lv_pmos w=0.8u l=133.65u ng=1
 xbh1 bal1 g1 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl1 vbpc t1 bal1 vdd sg13_hv_pmos w=0.5u l=5u ng=1
-xbal0a bal0 vbpc bal0 vdd sg13_lv_pmos w=0.8u l=232.5u ng=1
+xbal0 bal0 vbpc bal0 vdd sg13_lv_pmos w=0.8u l=232.5u ng=1
 xbh0 bal0 g0 vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1
 xbl0 vbpc t0 bal0 vdd sg13_hv_pmos w=0.5u l=5u ng=1
 

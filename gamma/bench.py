@@ -19,12 +19,14 @@ STEP = 20e-6
 UT_PER_KELVIN = 8.617e-5
 SLOPE_FACTOR = 1.22
 
-# Trim sweeps: a 20 pA step with a 100 us edge, 50 ms after each code change, recorded for 240 ms
+# Trim sweeps: a 20 pA step with a 100 us edge, 120 ms after each code change, recorded for 200 ms.
+# A code change moves I0 by up to 40%, and the band-pass rings on it with a 13 to 18 ms envelope, so
+# a shorter wait leaves that ringing in the next sweep.
 SWEEP_STEP = 20e-12
 SWEEP_RISE = 100e-6
-SWEEP_SETTLE = 0.05
-SWEEP_RECORD = 0.24
-SWEEP_SLOT = 0.30
+SWEEP_SETTLE = 0.12
+SWEEP_RECORD = 0.20
+SWEEP_SLOT = 0.32
 FIRST_SETTLE = 0.15
 
 # Tolerances of every tone bench. Newton needs about 25 iterations a point at reltol 1e-5 against 3 at
@@ -129,12 +131,12 @@ def sweep_source(count, start):
 class Channel:
     """One channel deck in one ngspice session, run as one transient paused at each step."""
 
-    def __init__(self, temp, vdd, code, sources, floor=None, workdir=None, name="channel"):
+    def __init__(self, temp, vdd, code, sources, floor=None, workdir=None, name="channel", step=STEP):
         if floor is None:
             floor = os.environ.get("GAMMA_FLOOR") == "1"
         self.root = pathlib.Path.cwd()
         self.workdir = pathlib.Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
-        self.step = STEP / 10 if floor else STEP
+        self.step = step / 10 if floor else step
         self.temp, self.vdd, self.code = temp, vdd, code
         levels = bias_levels(self.root, self.workdir, temp, vdd, code)
         progress(f"vdc {levels[0]:.4f} V, vdc_lp {levels[1]:.4f} V at {temp} C and {vdd} V")
@@ -238,7 +240,7 @@ def mean_over(channel, port, start, stop, tone_hz, periods):
     return measure.settled_output(time, values, tone_hz, 0.0, periods=periods)
 
 
-def trimmed_channel(name, sources_after, after_length):
+def trimmed_channel(name, sources_after, after_length, step=STEP):
     """Trim at 27 C and 0.7 V, then hand back a channel at the run's conditions with the trimmed code.
 
     At the trim conditions the same transient goes on. Elsewhere a second deck with the same seed and the
@@ -251,12 +253,12 @@ def trimmed_channel(name, sources_after, after_length):
     if abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9:
         begin = trim_end
         total = begin + after_length + 0.01
-        channel = Channel(temp, vdd, trim.MID_CODE, [step_source] + sources_after(begin), name=name)
+        channel = Channel(temp, vdd, trim.MID_CODE, [step_source] + sources_after(begin), name=name, step=step)
         result = trim_in_session(channel, total)
         return channel, result, begin, total
-    first = Channel(TRIM_TEMP, TRIM_VDD, trim.MID_CODE, [step_source], name=name + "_trim")
+    first = Channel(TRIM_TEMP, TRIM_VDD, trim.MID_CODE, [step_source], name=name + "_trim", step=step)
     result = trim_in_session(first, trim_end + 0.01)
     begin = 0.0
     total = after_length + 0.01
-    channel = Channel(temp, vdd, result.code, sources_after(begin), name=name)
+    channel = Channel(temp, vdd, result.code, sources_after(begin), name=name, step=step)
     return channel, result, begin, total
