@@ -31,9 +31,9 @@ def main():
         edge, amplitude = edges[0]
         channel.run_until(edge + SWEEP_RECORD, total)
         time, values = channel.record("ibp", edge - 0.01)
-        grid = sweep_grid(20.0, 125.0)
-        estimate = trim.estimate_f0(grid, step_response(time, values, edge, SWEEP_RISE, amplitude,
-                                                        SWEEP_RECORD - 1e-3, grid))
+        grid = sweep_grid(10.0, 320.0, 60)
+        response = step_response(time, values, edge, SWEEP_RISE, amplitude, SWEEP_RECORD - 1e-3, grid)
+        estimate = trim.estimate_f0(*trim.sweep_window(grid, response))
     report("f0_hz", estimate.f0_hz)
     report("q", estimate.q)
     report("peak_gain", estimate.gain)

@@ -200,9 +200,9 @@ class Channel:
 def trim_in_session(channel, total, start=FIRST_SETTLE, sweeps=3):
     """Run the trim procedure on step responses of the test port, one slot per sweep."""
     _, edges = sweep_source(sweeps, start)
-    # The sweep spans 20 to 125 Hz, where the parasitic poles of the input node and the expanders
-    # leave the response within a few percent of a biquad
-    grid = sweep_grid(20.0, 125.0)
+    # The fit takes 0.6 to 1.7 times the phase-zero frequency of a wide sweep, where the parasitic poles of
+    # the input node and the expanders leave the response within a few percent of a biquad
+    grid = sweep_grid(10.0, 320.0, 60)
     slot = {"index": 0}
 
     def measure_code(code):
@@ -221,7 +221,7 @@ def trim_in_session(channel, total, start=FIRST_SETTLE, sweeps=3):
         np.savetxt(channel.workdir / f"sweep_{index}_code_{code}.csv",
                    np.column_stack([grid, response.real, response.imag]),
                    delimiter=",", header="freq_hz,re,im", comments="")
-        return grid, response
+        return trim.sweep_window(grid, response)
 
     # The first slot starts at code 32 from the deck, so only later slots change the pins
     channel.run_until(start, total)

@@ -125,6 +125,14 @@ def _fit_biquad(freq, response, reference_hz):
     return float(w0 * reference_hz), float(w0 / a), float(c / a), residual
 
 
+def sweep_window(freq, response, low=0.6, high=1.7):
+    """The part of a wide sweep from 0.6 to 1.7 times its phase-zero frequency, unless told otherwise."""
+    freq, response = _validate(freq, response)
+    centre = _phase_zero(freq, response)
+    keep = (freq >= low * centre) & (freq <= high * centre)
+    return freq[keep], response[keep]
+
+
 def estimate_f0(freq, response):
     freq, response = _validate(freq, response)
 

@@ -74,3 +74,13 @@ def test_zero_step_fails():
     time, out = biquad_step(50.0, 2.0, 2e-11, 0.05, 1e-4, 0.3)
     with pytest.raises(ResponseError):
         step_response(time, out, 0.05, 1e-4, 0.0, 0.24, sweep_grid())
+
+
+@pytest.mark.parametrize("f0", [36.3, 71.2])
+def test_window_keeps_the_peak(f0):
+    time, out = biquad_step(f0, 2.0, 2e-11, 0.05, 1e-4, 0.3)
+    grid = sweep_grid(10.0, 320.0, 60)
+    response = step_response(time, out, 0.05, 1e-4, 2e-11, 0.24, grid)
+    window, part = trim.sweep_window(grid, response)
+    assert window[0] >= 0.6 * f0 * 0.98 and window[-1] <= 1.7 * f0 * 1.02
+    assert trim.estimate_f0(window, part).f0_hz == pytest.approx(f0, rel=3e-3)
