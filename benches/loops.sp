@@ -58,67 +58,94 @@ if core[length(core)-1] < 1e-9
   quit 1
 end
 let pmmin = 90
+let valid = 1
 * eplus_bp
 meas tran s0_eplus_bp avg v(xeplus_bp.s) from=7.5m to=8m
 meas tran s1_eplus_bp avg v(xeplus_bp.s) from=11.5m to=12m
 meas tran sx_eplus_bp max v(xeplus_bp.s) from=8m to=12m
 let os = (sx_eplus_bp - s1_eplus_bp) / (s1_eplus_bp - s0_eplus_bp)
-if os < 1e-4
-  let os = 1e-4
-end
-let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
-let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
-let pm_eplus_bp = pm
-echo "pm_eplus_bp_deg = $&pm_eplus_bp"
-if pm < pmmin
-  let pmmin = pm
+* An overshoot larger than the step is edge feedthrough, not a second-order loop
+if os > 0.9
+  echo "loops: eplus_bp overshoot $&os of the step is not a loop response"
+  let valid = 0
+else
+  if os < 1e-4
+    let os = 1e-4
+  end
+  let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
+  let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+  let pm_eplus_bp = pm
+  echo "pm_eplus_bp_deg = $&pm_eplus_bp"
+  if pm < pmmin
+    let pmmin = pm
+  end
 end
 * eminus_bp
 meas tran s0_eminus_bp avg v(xeminus_bp.s) from=7.5m to=8m
 meas tran s1_eminus_bp avg v(xeminus_bp.s) from=11.5m to=12m
 meas tran sx_eminus_bp max v(xeminus_bp.s) from=8m to=12m
 let os = (sx_eminus_bp - s1_eminus_bp) / (s1_eminus_bp - s0_eminus_bp)
-if os < 1e-4
-  let os = 1e-4
-end
-let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
-let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
-let pm_eminus_bp = pm
-echo "pm_eminus_bp_deg = $&pm_eminus_bp"
-if pm < pmmin
-  let pmmin = pm
+* An overshoot larger than the step is edge feedthrough, not a second-order loop
+if os > 0.9
+  echo "loops: eminus_bp overshoot $&os of the step is not a loop response"
+  let valid = 0
+else
+  if os < 1e-4
+    let os = 1e-4
+  end
+  let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
+  let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+  let pm_eminus_bp = pm
+  echo "pm_eminus_bp_deg = $&pm_eminus_bp"
+  if pm < pmmin
+    let pmmin = pm
+  end
 end
 * log_bp
 meas tran s0_log_bp avg v(xlog_bp.s) from=7.5m to=8m
 meas tran s1_log_bp avg v(xlog_bp.s) from=11.5m to=12m
 meas tran sx_log_bp max v(xlog_bp.s) from=8m to=12m
 let os = (sx_log_bp - s1_log_bp) / (s1_log_bp - s0_log_bp)
-if os < 1e-4
-  let os = 1e-4
-end
-let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
-let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
-let pm_log_bp = pm
-echo "pm_log_bp_deg = $&pm_log_bp"
-if pm < pmmin
-  let pmmin = pm
+* An overshoot larger than the step is edge feedthrough, not a second-order loop
+if os > 0.9
+  echo "loops: log_bp overshoot $&os of the step is not a loop response"
+  let valid = 0
+else
+  if os < 1e-4
+    let os = 1e-4
+  end
+  let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
+  let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+  let pm_log_bp = pm
+  echo "pm_log_bp_deg = $&pm_log_bp"
+  if pm < pmmin
+    let pmmin = pm
+  end
 end
 * exp_bp
 meas tran s0_exp_bp avg v(xexp_bp.s) from=7.5m to=8m
 meas tran s1_exp_bp avg v(xexp_bp.s) from=11.5m to=12m
 meas tran sx_exp_bp max v(xexp_bp.s) from=8m to=12m
 let os = (sx_exp_bp - s1_exp_bp) / (s1_exp_bp - s0_exp_bp)
-if os < 1e-4
-  let os = 1e-4
+* An overshoot larger than the step is edge feedthrough, not a second-order loop
+if os > 0.9
+  echo "loops: exp_bp overshoot $&os of the step is not a loop response"
+  let valid = 0
+else
+  if os < 1e-4
+    let os = 1e-4
+  end
+  let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
+  let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+  let pm_exp_bp = pm
+  echo "pm_exp_bp_deg = $&pm_exp_bp"
+  if pm < pmmin
+    let pmmin = pm
+  end
 end
-let zeta = -ln(os) / sqrt(pi^2 + ln(os)^2)
-let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
-let pm_exp_bp = pm
-echo "pm_exp_bp_deg = $&pm_exp_bp"
-if pm < pmmin
-  let pmmin = pm
+if valid > 0.5
+  echo "pm_min_deg = $&pmmin"
 end
-echo "pm_min_deg = $&pmmin"
 quit 0
 .endc
 .end

@@ -28,7 +28,29 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 
 ## Results
 
-RESULTS_TABLE
+The table is the spec/table.md of a whole `signoff run signoff/gamma_channel.toml` on this machine, on the
+circuits of this landing before the loops deck was changed to print no margin from an invalid step response.
+Every figure comes from the schematic (transistor netlists with estimated wire loads). No layout is drawn
+yet and no figure comes from the model. The verdict of that run was SIGNOFF FAIL, and every failing row now
+stands in signoff/pending, so the same run ends in SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.82 | Hz | tt temp=27 vdd=0.7 | 49.82 | 49.962 | met on the schematic |
+| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 44.828 | Hz | slow_cold temp=0 vdd=0.65 | 44.828 | 53.561 | missed on the schematic |
+| band-pass Q | at least 1.7, at most 2.3 | 2.0798 |  | fast_hot | 2.0677 | 2.0798 | met on the schematic |
+| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 |  |  |  |  |  | not measured |
+| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 |  | dB |  |  |  | not measured |
+| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 |  | pA |  |  |  | not measured |
+| supply power at 0.7 V and 27 C | at most 30 | 16.06 | nW | fast_hot temp=27 vdd=0.7 | 9.9002 | 16.06 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 15.633 | pA | tt | 15.633 | 15.633 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 4.4997 | pA | slow_cold | 4.4997 | 15.633 | missed on the schematic |
+| smallest phase margin over the channel's local feedback loops | at least 45 | -44.434 | deg | slow_cold | -44.434 | -24.054 | missed on the schematic |
+| bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 10.877 | ms | slow_cold ramp_time=0.01 | 0.26525 | 10.877 | met on the schematic |
+| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 |  | % |  |  |  | not measured |
+| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.93962 | % | tt | 0.55996 | 0.93962 | met on the schematic (stretch) |
+| 100 pA peak against integrated input noise (model) | at least 40 |  | dB |  |  |  | not measured (stretch) |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 60.265 | pA | slow_cold | 3.5522 | 60.265 | missed on the schematic |
 
 ## Commands
 
