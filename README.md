@@ -82,4 +82,5 @@ that failed stands in signoff/pending, which lists every row not yet met and eve
 - doc/design_review.rst: the review of the plan, with the test or run that covers each finding
 - doc/design_notes.rst: design failures met while building, with cause and fix
 - doc/bench_times.rst: CPU time of each bench and of the whole sign-off run
+- doc/devices.rst: slope factor and gate drive of the main devices at I0 and I0_lp
 - doc/gmid_table.csv, doc/gmid.png: gm/ID tables from gamma.tables
