@@ -43,7 +43,7 @@ the landing named in the README.
      - 12 ms at a 2 us step, four fixtures
 
 The whole sign-off run took 1883 s of wall time in the work tree and 1618 s in the clean-clone CI run of
-this landing (the spec check, after 6 s of pytest), about 27 to 31 minutes, just inside the 30-minute aim
+this landing (the spec check, after 6 s of pytest), about 27 to 31 minutes, at the 30-minute aim
 on eight cores. On two cores it would take about four times as long. The channel bench is the biggest cost, at about 33 runs of 5 to 6 minutes. Each of its tone
-transients holds about 0.36 s at the 20 us step, which is within the 75 s of CPU that the plan allows for one
+transients holds about 0.36 s at the 20 us step, which is within the 75 s of CPU that the budget of the Gamma channel architecture (Budgets) allows for one
 tone transient, but the trim segments ahead of the tones take as long again.

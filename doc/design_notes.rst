@@ -57,8 +57,8 @@ Newton needs 25 iterations a point at reltol 1e-5
 
 With reltol 1e-5, vntol 1e-7 and abstol 1e-17 A the whole channel needs about 25 Newton iterations a time
 point against 3.3 at reltol 1e-4, which makes a tone bench ten times slower (a 50 ms transient at tt, 37.7 s
-against 3.3 s). The tone benches therefore run at reltol 1e-4, which departs from the plan's numerical-floor
-rule of reltol 1e-5. The floor run (make floor, reltol 1e-5 and a 2 us step) is what must show that the
+against 3.3 s). The tone benches therefore run at reltol 1e-4, which departs from the numerical-floor rule of the Gamma channel architecture (Budgets),
+reltol 1e-5. The floor run (make floor, reltol 1e-5 and a 2 us step) is what must show that the
 figures do not move, and it has not been run yet.
 
 Small gates on the low-pass nodes latch the low-pass
