@@ -1,7 +1,7 @@
 * Translinear squarer
 .subckt squarer vdd gnd vx ix vdc vbn out
 * compress the scale current
-* I_sq = 1.07 I0 sets the mean output to 16.7 pA for a 100 pA tone (n = 1.23 at tt)
+* I_sq = 1.07 I0 puts the mean output near 16.9 pA for a 100 pA tone at the trimmed I0 of 277 pA
 xlsq vdd gnd vsq vdc vbn log_compressor wexp=3u lexp=30u win=5.35u
 
 * X squared over I_sq, the flipped follower carrying a copy of X

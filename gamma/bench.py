@@ -51,7 +51,7 @@ def code_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(6)]
 
 
-def bias_lines(root, temp, vdd, code):
+def bias_lines(temp, vdd, code):
     lines = [
         f".temp {temp}",
         "* supply through a real source impedance",
@@ -69,7 +69,7 @@ def bias_lines(root, temp, vdd, code):
 def bias_levels(root, workdir, temp, vdd, code):
     """vdc and vdc_lp from the bias blocks alone, to start the state capacitors near their levels."""
     deck = write_bench(workdir / "bias_levels.sp", "* bias levels for the state capacitors",
-                       bias_lines(root, temp, vdd, code))
+                       bias_lines(temp, vdd, code))
     session = Session(deck)
     session.run("save v(vdc) v(vdc_lp) v(vdd) v(xcore.r)")
     session.analysis("tran 100u 30m 0 100u uic", stop=30e-3)
@@ -119,8 +119,6 @@ def sweep_source(count, start):
     for slot in range(count + 1):
         edge = start + slot * SWEEP_SLOT + SWEEP_SETTLE if slot < count else start + count * SWEEP_SLOT
         new = SWEEP_STEP if (slot % 2 == 0 and slot < count) else 0.0
-        if slot == count:
-            new = 0.0
         points += [(edge, level), (edge + SWEEP_RISE, new)]
         edges.append((edge, new - level))
         level = new
@@ -244,7 +242,8 @@ def trimmed_channel(name, sources_after, after_length, step=STEP):
     """Trim at 27 C and 0.7 V, then hand back a channel at the run's conditions with the trimmed code.
 
     At the trim conditions the same transient goes on. Elsewhere a second deck with the same seed and the
-    same device order is loaded, so it draws the same mismatch sample.
+    same device order is loaded. A reload of one deck with the same seed repeats its agauss draws; that the
+    kit's mismatch draws also repeat across the two decks is not checked yet.
     """
     temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
     vdd = float(os.environ.get("SIGNOFF_VDD", TRIM_VDD))

@@ -16,19 +16,25 @@ class MeasurementError(Exception):
     pass
 
 
-def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS):
+def check_record(time, values, error, minimum=2):
+    """The record as float arrays, or `error` for a garbled one."""
     time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise MeasurementError("time and current must be 1-D records of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasurementError("record contains non-finite values")
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < minimum:
+        raise error("time and values must be 1-D records of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise error("record contains non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise error("record time is not strictly increasing")
+    return time, values
+
+
+def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS):
+    time, current = check_record(time, current, MeasurementError)
     if not (math.isfinite(zero_output) and math.isfinite(tone_hz) and tone_hz > 0):
         raise MeasurementError("tone frequency and zero-input output must be finite")
     if periods < 1 or int(periods) != periods:
         raise MeasurementError(f"periods must be a whole number, got {periods!r}")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("record time is not strictly increasing")
 
     # Take whole periods ending at the final time
     window = periods / tone_hz

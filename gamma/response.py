@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from gamma.measure import check_record
+
 
 class ResponseError(Exception):
     pass
@@ -18,14 +20,7 @@ def step_response(time, output, step_time, rise, amplitude, length, frequency, g
     Both the output and the ideal input are differentiated on one uniform grid, so the edge shape and
     the record's start cancel. The record must reach step_time + length, by which the response has died.
     """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if time.ndim != 1 or time.shape != output.shape or time.size < 4:
-        raise ResponseError("time and output must be 1-D records of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output))):
-        raise ResponseError("record contains non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise ResponseError("record time is not strictly increasing")
+    time, output = check_record(time, output, ResponseError, minimum=4)
     start = step_time - 10 * grid_step
     stop = step_time + length
     if time[0] > start or time[-1] < stop:

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from gamma.measure import check_record
+
 
 class SpectrumError(Exception):
     pass
@@ -9,14 +11,7 @@ class SpectrumError(Exception):
 
 def harmonics(time, signal, tone_hz, periods, count=10, points_per_period=256):
     """Amplitudes of the fundamental and its harmonics over the last whole periods."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise SpectrumError("time and signal must be 1-D records of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise SpectrumError("record contains non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise SpectrumError("record time is not strictly increasing")
+    time, signal = check_record(time, signal, SpectrumError)
     window = periods / tone_hz
     start = time[-1] - window
     if start < time[0]:
