@@ -31,9 +31,9 @@ rt5h t5 vdd 1
 rt5l t5 0 1e15
 
 * Build the bias chain
-xcore vdd 0 vbpc bias_core
+xcore vdd 0 vbpc vx bias_core
 xtrim vdd 0 vbpc t0 t1 t2 t3 t4 t5 itrim bias_trim
-xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xmir vdd 0 itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * Hang a test leg on each gate line
 * Resistor dividers on a separate copy of the supply hold the test drains near 0.3 V and 0.4 V.

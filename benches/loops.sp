@@ -12,9 +12,9 @@
 * supply and bias at code 32
 vsup sup 0 dc {vdd}
 rsup sup vdd 100
-xcore vdd 0 vbpc bias_core
+xcore vdd 0 vbpc vx bias_core
 xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
-xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xmir vdd 0 itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * 1 mV step with a 1 us edge on each loop's input, riding on the bias level
 vst st 0 pwl(0 0 8m 0 8.001m 1m)

@@ -15,9 +15,9 @@ vsup vsup 0 pwl(0 0 {ramp_time} {vdd})
 rsup vsup vdd 100
 
 * Load vbpc with the full bias chain at code 32
-xcore vdd 0 vbpc bias_core
+xcore vdd 0 vbpc vx bias_core
 xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
-xmir vdd 0 itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xmir vdd 0 itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Bias core
 
-.subckt bias_core vdd gnd vbpc
+.subckt bias_core vdd gnd vbpc vx
 
 * Form the diode branch
 xpa vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=20u ng=1       ; unit of every vbpc mirror leg
@@ -19,6 +19,12 @@ xnb nb nb gnd gnd sg13_hv_nmos w=10u l=5u ng=2           ; matched to xna
 * The 80 strips of 0.5 x 80.4 um give 21.0 MOhm at res_typ and 27 C (run bias/rchk). The kit model takes 0.08 um off the drawn width, and the minimum width gives the smallest area for the value.
 xr vdd r gnd rhigh w=0.5u l=80.4u b=79
 
+* Drop the headroom level vx below vdd
+* Vx is the core current times a second rhigh of about twice R, so it is PTAT and follows no process corner.
+* It carries the vdc and vdc_lp replicas as well, about a tenth more than the core current.
+xnx vx nb gnd gnd sg13_hv_nmos w=10u l=5u ng=2           ; one core-current leg, matched to xna
+xrx vdd vx gnd rhigh w=0.5u l=80.4u b=159                ; 160 strips, 42 MOhm for Vx of 5 UT
+
 * Kick the core on at power-up
 * The leaker and the kick capacitor hold nst at vdd while the core is off, so xinject pulls vbpc down.
 * Once nb rises, xsense grounds nst and only the leaker current remains (run bias/detail: 0.7 pA at tt, 17 pA at ff and 50 C).
@@ -32,5 +38,6 @@ cw_vbpc vbpc gnd 10f
 cw_nb nb gnd 5f
 cw_r r gnd 5f
 cw_nst nst gnd 5f
+cw_vx vx gnd 5f
 
 .ends bias_core

@@ -1,6 +1,6 @@
 * Bias mirrors
 
-.subckt bias_mirrors vdd gnd itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp
+.subckt bias_mirrors vdd gnd itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp
 
 * Join the trim input to the NMOS gate line
 * The two pins are one net. A 1 ohm resistor joins them because a subcircuit cannot list one node under two port names.
@@ -39,14 +39,12 @@ xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
 xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
 xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1  ; low-power PMOS unit
 
-* Stack the common-mode level at I0
-xpvx nvx nvx vdd vdd sg13_lv_pmos w=10u l=1u ng=1          ; wide and short, so Vx stays small
-xpvdc vdc vdc nvx nvx sg13_lv_pmos w=2u l=20u ng=1         ; same exponential unit as the core, own well
+* Stack the common-mode level at I0 under vx
+xpvdc vdc vdc vx vx sg13_lv_pmos w=2u l=20u ng=1           ; same exponential unit as the core, own well
 xnvdc vdc vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
 
-* Stack the low-power common-mode level at I0/10
-xpvxlp nvx_lp nvx_lp vdd vdd sg13_lv_pmos w=1u l=1u ng=1   ; a tenth of the W/L of xpvx for a tenth of the current
-xpvdclp vdc_lp vdc_lp nvx_lp nvx_lp sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of xpvdc
+* Stack the low-power common-mode level at I0/10 under vx
+xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of xpvdc
 xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
 
 * Estimate wire loads
@@ -54,9 +52,7 @@ cw_vbn vbn gnd 10f
 cw_vbp vbp gnd 10f
 cw_vbn_lp vbn_lp gnd 10f
 cw_vbp_lp vbp_lp gnd 10f
-cw_nvx nvx gnd 3f
 cw_vdc vdc gnd 10f
-cw_nvx_lp nvx_lp gnd 3f
 cw_vdc_lp vdc_lp gnd 10f
 
 .ends bias_mirrors

@@ -1,9 +1,9 @@
 * Gamma-band energy-extractor channel
 .subckt gamma_channel vdd gnd iin iout ibp iref trim0 trim1 trim2 trim3 trim4 trim5
 * bias
-xcore vdd gnd vbpc bias_core
+xcore vdd gnd vbpc vx bias_core
 xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 itrim bias_trim
-xmir vdd gnd itrim vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xmir vdd gnd itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * band selection
 xlog vdd gnd iin vdc vbn log_compressor

@@ -29,10 +29,11 @@ def check_record(time, values, error, minimum=2):
     return time, values
 
 
-def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS):
+def mean_over_periods(time, current, tone_hz, periods=DEFAULT_PERIODS):
+    """Mean of a record over its last whole periods of the tone."""
     time, current = check_record(time, current, MeasurementError)
-    if not (math.isfinite(zero_output) and math.isfinite(tone_hz) and tone_hz > 0):
-        raise MeasurementError("tone frequency and zero-input output must be finite")
+    if not (math.isfinite(tone_hz) and tone_hz > 0):
+        raise MeasurementError("tone frequency must be finite and positive")
     if periods < 1 or int(periods) != periods:
         raise MeasurementError(f"periods must be a whole number, got {periods!r}")
 
@@ -47,9 +48,13 @@ def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS)
     # Resample uniformly, leaving out the end point so each period counts once
     count = int(periods * POINTS_PER_PERIOD)
     grid = start + window * np.arange(count) / count
-    mean = float(np.mean(np.interp(grid, time, current)))
+    return float(np.mean(np.interp(grid, time, current)))
 
-    output = mean - zero_output
+
+def settled_output(time, current, tone_hz, zero_output, periods=DEFAULT_PERIODS):
+    if not math.isfinite(zero_output):
+        raise MeasurementError("zero-input output must be finite")
+    output = mean_over_periods(time, current, tone_hz, periods) - zero_output
     if not output > RESOLUTION * abs(zero_output):
         raise MeasurementError(f"settled output {output:.4g} is zero or negative")
     return output
