@@ -58,7 +58,7 @@ def code_levels(code, vdd):
 
 
 def bias_state(workdir, temp, vdd, code):
-    """vdc, vdc_lp and I0 of the bias blocks alone, which converge to their operating point directly."""
+    """vdc, vdc_lp and I0 of the bias blocks alone, at the end of a 30 ms start-up."""
     lines = [
         "vsup sup 0 dc 0.7",
         "rsup sup vdd 100",
@@ -77,14 +77,15 @@ def bias_state(workdir, temp, vdd, code):
     for bit, level in enumerate(code_levels(code, vdd)):
         session.alter(f"vt{bit}", f"dc={level}")
     session.run("save v(vdc) v(vdc_lp) i(vmtrim) @n.xcore.xpa.nsg13_lv_pmos[ids]")
-    # Gmin stepping is common here and harmless, because a dead core is caught below
-    session.analysis("op")
-    operating.check_newton(session.log, ("transient op",))
-    core = abs(float(np.real(session.vector("@n.xcore.xpa.nsg13_lv_pmos[ids]"))[0]))
+
+    # Start up from zero and take the last point, because a plain op of the self-biased core can fall
+    # through to ngspice's transient op for some mismatch samples
+    session.analysis("tran 100u 30m 0 100u uic", stop=30e-3)
+    core = abs(float(np.real(session.vector("@n.xcore.xpa.nsg13_lv_pmos[ids]"))[-1]))
     if not core > operating.CORE_MINIMUM:
         raise OperatingPointError(f"bias core current {core:.3g} A is not above 1 nA")
-    return Expected(float(np.real(session.vector("v(vdc)"))[0]), float(np.real(session.vector("v(vdc_lp)"))[0]),
-                    abs(float(np.real(session.vector("i(vmtrim)"))[0])) / 10)
+    return Expected(float(np.real(session.vector("v(vdc)"))[-1]), float(np.real(session.vector("v(vdc_lp)"))[-1]),
+                    abs(float(np.real(session.vector("i(vmtrim)"))[-1])) / 10)
 
 
 def netlist_subcircuits(text):

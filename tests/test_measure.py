@@ -134,3 +134,9 @@ def test_ratios_reject_failed_outputs(bad):
         measure.ratio(bad, 1e-12)
     with pytest.raises(MeasurementError):
         measure.ratio(1e-12, bad)
+
+
+def test_mean_over_periods_keeps_the_sign():
+    time = np.linspace(0.0, 0.2, 4001)
+    values = -2e-12 + 1e-12 * np.sin(2 * np.pi * 50 * time)
+    assert measure.mean_over_periods(time, values, 50.0, 5) == pytest.approx(-2e-12, rel=1e-6)

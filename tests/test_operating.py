@@ -1,0 +1,99 @@
+# Operating point checks
+
+import math
+
+import pytest
+
+from gamma import operating
+from gamma.operating import Expected, OperatingPointError
+
+EXPECTED = Expected(vdc=0.351, vdc_lp=0.356, i0=277e-12)
+WORKING = {"core": 2.74e-9, "vdc": 0.3512, "ibp": 279e-12}
+
+# The collapsed state that ngspice's transient op lands in (design review D1)
+COLLAPSED = {"core": 3e-15, "vdc": 0.53, "ibp": 7.1e-9, "xdut.vbpo": 0.010}
+
+
+def test_working_state_is_accepted():
+    print("working state at tt")
+    operating.check_working_state(WORKING, EXPECTED)
+
+
+def test_collapsed_state_is_refused():
+    with pytest.raises(OperatingPointError, match="not above 1 nA"):
+        operating.check_working_state(COLLAPSED, EXPECTED)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("core", 0.9e-9, "not above 1 nA"),
+    ("vdc", 0.3620, "off the bias"),
+    ("vdc", 0.3400, "off the bias"),
+    ("ibp", 7.1e-9, "not near I0"),
+    ("ibp", 0.1e-12, "not near I0"),
+    ("ibp", math.nan, "no finite ibp"),
+])
+def test_each_check_refuses_on_its_own(name, value, message):
+    state = dict(WORKING, **{name: value})
+    with pytest.raises(OperatingPointError, match=message):
+        operating.check_working_state(state, EXPECTED)
+
+
+def test_missing_entry_is_refused():
+    state = {key: value for key, value in WORKING.items() if key != "core"}
+    with pytest.raises(OperatingPointError, match="no finite core"):
+        operating.check_working_state(state, EXPECTED)
+
+
+@pytest.mark.parametrize("line", ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping",
+                                  "Note: Transient op started"])
+def test_fallbacks_are_refused(line):
+    with pytest.raises(OperatingPointError, match="not reached by Newton"):
+        operating.check_newton(["Doing analysis at TEMP = 27", line])
+
+
+def test_plain_newton_is_accepted():
+    operating.check_newton(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "No. of Data Rows : 1"])
+
+
+def test_bias_deck_tolerates_gmin_stepping_only():
+    operating.check_newton(["Note: Starting dynamic gmin stepping"], ("transient op",))
+    with pytest.raises(OperatingPointError):
+        operating.check_newton(["Note: Transient op started"], ("transient op",))
+
+
+def test_nodesets_skip_internal_nodes_and_branches():
+    values = {"xdut.vdc": 0.351, "xdut.xcore.xpa.n#dint": 0.4, "vsup#branch": -1e-8, "i(vmiout)": 1e-10,
+              "time": 0.05, "0": 0.0, "xdut.xbp.v1": 0.3499}
+    lines = operating.nodeset_lines(values)
+    assert lines == [".nodeset v(xdut.vdc)=0.351", ".nodeset v(xdut.xbp.v1)=0.3499"]
+
+
+def test_nodesets_refuse_a_non_finite_node():
+    with pytest.raises(OperatingPointError, match="xdut.vdc"):
+        operating.nodeset_lines({"xdut.vdc": math.inf})
+
+
+def test_nodesets_refuse_an_empty_transient():
+    with pytest.raises(OperatingPointError, match="no node voltages"):
+        operating.nodeset_lines({"time": 0.05})
+
+
+def test_same_sample_agrees():
+    settled = {name: 0.35 for name in operating.BIAS_NODES}
+    point = {name: 0.35 + 2e-6 for name in operating.BIAS_NODES}
+    operating.check_same_sample(settled, point)
+
+
+@pytest.mark.parametrize("shift", [1.5e-3, -1.5e-3])
+def test_another_sample_is_refused(shift):
+    settled = {name: 0.35 for name in operating.BIAS_NODES}
+    point = dict(settled, **{"xdut.vbn": 0.35 + shift})
+    with pytest.raises(OperatingPointError, match="xdut.vbn moved"):
+        operating.check_same_sample(settled, point)
+
+
+def test_same_sample_needs_every_bias_node():
+    settled = {name: 0.35 for name in operating.BIAS_NODES}
+    point = {name: 0.35 for name in operating.BIAS_NODES[1:]}
+    with pytest.raises(OperatingPointError, match="missing"):
+        operating.check_same_sample(settled, point)
