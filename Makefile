@@ -24,13 +24,17 @@ pending:
 tables:
 	$(PYTHON) -m gamma.tables doc
 
-# Main job: whole channel at tt on a 100 pA, 50 Hz tone
+# Main job: the nominal channel at tt, its progress shown as it runs
+CHANNEL_LOG := build/signoff/gamma_channel.sim.channel/spec/channel/tt/command.log
 channel:
-	signoff sim $(CONFIG) channel --corner tt
+	rm -f $(CHANNEL_LOG)
+	signoff sim $(CONFIG) channel --corner tt --samples 0 & job=$$!; \
+	until [ -f $(CHANNEL_LOG) ] || ! kill -0 $$job 2>/dev/null; do sleep 1; done; \
+	tail --pid=$$job -f $(CHANNEL_LOG) 2>/dev/null; wait $$job
 
 # Numerical floor: channel and selectivity at tt with reltol and the step cut tenfold
 floor:
-	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt
+	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt --samples 0
 	GAMMA_FLOOR=1 signoff sim $(CONFIG) selectivity --corner tt
 
 clean:

@@ -25,10 +25,22 @@ def main():
 
     # Output noise of the test port, referred to the input by the peak transimpedance
     progress("bandpass: noise of the test port")
-    noise_freq, density = channel.noise("v(ibp)")
+    noise_freq, spectra = channel.noise("v(ibp)")
+    density = spectra["onoise_spectrum"]
     zfreq, transimpedance = channel.ac("v(ibp)", 0.8 * estimate.f0_hz, 1.25 * estimate.f0_hz, points=181)
     peak = noise.peak_gain(zfreq, transimpedance)
     report("noise_in_rms_pa", noise.input_referred_rms(noise_freq, density, peak) * 1e12)
+
+    # Check that the resistors and the PSP flicker noise make noise, and keep the largest contributors
+    for pattern in ("nr1_body thermal noise", "_flicker"):
+        if not noise.generator_power(spectra, noise_freq, pattern) > 0:
+            raise noise.NoiseError(f"the noise generators named like '{pattern}' are silent")
+    order = noise.ranked(spectra, noise_freq)
+    with open(channel.workdir / "noise_contributors.csv", "w") as handle:
+        handle.write("device,share\n")
+        handle.writelines(f"{device},{share:.5f}\n" for device, share in order)
+    for device, share in order[:6]:
+        progress(f"bandpass: noise {100 * share:5.1f} % from {device}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 import sys
 
 from gamma import measure, trim
-from gamma.bench import report, settled_outputs, trimmed_channel
+from gamma.bench import report, settled_outputs, trimmed_channel, zero_records
 from gamma.operating import OperatingPointError
 from gamma.session import SimulationError
 
@@ -17,9 +17,13 @@ def main():
     channel, result = trimmed_channel("selectivity")
     report("trim_code", result.code)
 
+    # Take the zero-input output from a silent transient, because the 10 Hz output is a thousandth of it
+    zero_50 = zero_records(channel, TONE_50)
+    zero_10 = zero_records(channel, TONE_10)
+
     # Five periods at 50 Hz, two at 10 Hz, each tone from the operating point
-    out_50 = settled_outputs(channel, (AMPLITUDE,), 50.0, TONE_50, 5)[AMPLITUDE]["iout"]
-    out_10 = settled_outputs(channel, (AMPLITUDE,), 10.0, TONE_10, 2)[AMPLITUDE]["iout"]
+    out_50 = settled_outputs(channel, (AMPLITUDE,), 50.0, TONE_50, 5, zero=zero_50)[AMPLITUDE]["iout"]
+    out_10 = settled_outputs(channel, (AMPLITUDE,), 10.0, TONE_10, 2, zero=zero_10)[AMPLITUDE]["iout"]
     report("out_50hz_pa", out_50 * 1e12)
     report("out_10hz_pa", out_10 * 1e12)
     report("rejection_10hz_db", measure.rejection_db(out_50, out_10))

@@ -248,13 +248,13 @@ class Channel:
         return np.real(self.session.vector("frequency")), np.asarray(self.session.vector(output), dtype=complex)
 
     def noise(self, output="v(ibp)", start=1.0, stop=100.0, per_decade=40):
-        """Output noise density of a node over the band, from .noise at the operating point."""
-        plot = self.session.analysis(f"noise {output} isig dec {per_decade} {start} {stop}")
+        """Output noise density of a node over the band, with every noise generator's own density."""
+        self.session.analysis(f"noise {output} isig dec {per_decade} {start} {stop} 1")
         spectrum = next(name for name in self.session.engine.plots() if name.startswith("noise")
                         and "onoise_spectrum" in self.session.engine.vector_names(name))
-        del plot
-        return (np.real(self.session.vector(f"{spectrum}.frequency")),
-                np.real(self.session.vector(f"{spectrum}.onoise_spectrum")))
+        spectra = {name: np.real(self.session.vector(f"{spectrum}.{name}"))
+                   for name in self.session.engine.vector_names(spectrum) if name.startswith("onoise")}
+        return np.real(self.session.vector(f"{spectrum}.frequency")), spectra
 
     def tone(self, amplitude, frequency, length, ports=("iout",)):
         """A tone from the operating point, recorded at the ports."""
@@ -305,11 +305,26 @@ def trimmed_channel(name):
     return channel, result
 
 
-def settled_outputs(channel, amplitudes, frequency, length, periods, ports=("iout",)):
-    """Settled output of each tone less the zero-input output, and each port's mean shift."""
+def settled_outputs(channel, amplitudes, frequency, length, periods, ports=("iout",), zero=None):
+    """Mean of each tone less the zero-input output, for each port.
+
+    The zero-input output is the operating point's, or the mean of `zero`, a silent record of the same
+    length and tolerances taken by zero_records, where the output is too small for the operating point's
+    Newton tolerance.
+    """
     outputs = {}
     for amplitude in amplitudes:
         time, records = channel.tone(amplitude, frequency, length, ports)
-        outputs[amplitude] = {port: measure.mean_over_periods(time, records[port], frequency, periods)
-                              - channel.state[port] for port in ports}
+        outputs[amplitude] = {}
+        for port in ports:
+            if zero is None:
+                reference = channel.state[port]
+            else:
+                reference = measure.mean_over_periods(zero[0], zero[1][port], frequency, periods)
+            outputs[amplitude][port] = measure.mean_over_periods(time, records[port], frequency, periods) - reference
     return outputs
+
+
+def zero_records(channel, length, ports=("iout",)):
+    """A silent record from the operating point, the zero-input reference of small outputs."""
+    return channel.tone(0.0, 50.0, length, ports)

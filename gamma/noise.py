@@ -40,3 +40,37 @@ def peak_gain(freq, response):
     if index in (0, freq.size - 1):
         raise NoiseError(f"sweep peaks at its edge ({freq[index]:.4g} Hz)")
     return float(magnitude[index])
+
+
+def device_totals(spectra):
+    """Output noise density of each device, from ngspice's per-generator noise vectors.
+
+    A device's total is the vector whose name starts every one of its generators' names
+    (onoise_n.x1.xp1.nsg13_lv_pmos and onoise_n.x1.xp1.nsg13_lv_pmos_flicker, say).
+    """
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(other != name and other.startswith((name + "_", name + " ")) for other in names):
+            totals[name[len("onoise_"):]] = spectra[name]
+    if not totals:
+        raise NoiseError("no device noise in the spectrum (was .noise run with a summary?)")
+    return totals
+
+
+def generator_power(spectra, freq, pattern, start=1.0, stop=100.0):
+    """Output noise power of the generators whose names hold the pattern, over the band."""
+    chosen = [name for name in spectra if pattern in name]
+    if not chosen:
+        raise NoiseError(f"no noise generator named like '{pattern}'")
+    return sum(integrated_rms(freq, spectra[name], start, stop) ** 2 for name in chosen)
+
+
+def ranked(spectra, freq, start=1.0, stop=100.0):
+    """Devices by their share of the output noise power over the band, largest first."""
+    totals = device_totals(spectra)
+    power = {device: integrated_rms(freq, density, start, stop) ** 2 for device, density in totals.items()}
+    whole = sum(power.values())
+    if not whole > 0:
+        raise NoiseError("devices make no noise over the band")
+    return sorted(((device, value / whole) for device, value in power.items()), key=lambda item: -item[1])

@@ -66,3 +66,43 @@ def test_peak_at_the_edge_fails():
     freq = np.linspace(40.0, 62.5, 181)
     with pytest.raises(NoiseError, match="edge"):
         noise.peak_gain(freq, freq.astype(complex))
+
+
+def spectra_of(**levels):
+    return {name: np.full(FREQ.size, level) for name, level in levels.items()}
+
+
+SPECTRA = {
+    "onoise_spectrum": np.full(FREQ.size, 5e-3),
+    "onoise_n.x1.xp1.nsg13_lv_pmos": np.full(FREQ.size, 4e-3),
+    "onoise_n.x1.xp1.nsg13_lv_pmos_flicker": np.full(FREQ.size, 3.9e-3),
+    "onoise_n.x1.xp1.nsg13_lv_pmos_idid": np.full(FREQ.size, 0.9e-3),
+    "onoise_n.x1.xr.nr1": np.full(FREQ.size, 3e-3),
+    "onoise_n.x1.xr.nr1_body thermal noise": np.full(FREQ.size, 3e-3),
+}
+
+
+def test_devices_are_ranked_by_power():
+    order = noise.ranked(SPECTRA, FREQ)
+    print(order)
+    assert [device for device, _ in order] == ["n.x1.xp1.nsg13_lv_pmos", "n.x1.xr.nr1"]
+    assert order[0][1] == pytest.approx(16 / 25)
+    assert order[1][1] == pytest.approx(9 / 25)
+
+
+def test_ranking_in_the_other_order():
+    swapped = dict(SPECTRA)
+    swapped["onoise_n.x1.xr.nr1"] = np.full(FREQ.size, 5e-3)
+    assert noise.ranked(swapped, FREQ)[0][0] == "n.x1.xr.nr1"
+
+
+def test_generator_power_finds_flicker_and_resistor_noise():
+    assert noise.generator_power(SPECTRA, FREQ, "_flicker") == pytest.approx((3.9e-3) ** 2 * 99)
+    assert noise.generator_power(SPECTRA, FREQ, "thermal noise") == pytest.approx((3e-3) ** 2 * 99)
+
+
+def test_missing_generators_fail():
+    with pytest.raises(NoiseError, match="flicker"):
+        noise.generator_power({"onoise_spectrum": SPECTRA["onoise_spectrum"]}, FREQ, "_flicker")
+    with pytest.raises(NoiseError, match="no device noise"):
+        noise.device_totals({"onoise_spectrum": SPECTRA["onoise_spectrum"]})
