@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gamma_channel.toml
 
-.PHONY: check test signoff tables channel floor pending clean
+.PHONY: check test signoff tables channel floor crossings pending clean
 
 # README test command: tests, whole sign-off, then the open list
 check: test signoff pending
@@ -36,6 +36,16 @@ channel:
 floor:
 	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt --samples 0
 	GAMMA_FLOOR=1 signoff sim $(CONFIG) selectivity --corner tt
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := slow_cold slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := startup power bandpass channel
+crossings:
+	mkdir -p build
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0; \
+	done; done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build spec

@@ -58,29 +58,26 @@ def code_levels(code, vdd):
 
 
 def bias_state(workdir, temp, vdd, code):
-    """vdc, vdc_lp and I0 of the bias blocks alone, at the end of a 30 ms start-up."""
+    """vdc, vdc_lp and I0 of the bias blocks alone, 30 ms after power-up."""
     lines = [
-        "vsup sup 0 dc 0.7",
+        f"vsup sup 0 pwl(0 0 10u {vdd})",
         "rsup sup vdd 100",
         "xcore vdd 0 vbpc vx bias_core",
-        "xtrim vdd 0 vbpc t0 t1 t2 t3 t4 t5 itrim bias_trim",
+        "* trim pins tied to the rails, so they follow the supply ramp",
+        "xtrim vdd 0 vbpc " + " ".join("vdd" if level else "0" for level in code_levels(code, vdd)) + " itrim bias_trim",
         "* ammeter on the trimmed current, ten I0 units",
         "vmtrim itrim itrim_m dc 0",
         "xmir vdd 0 itrim_m vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors",
     ]
-    lines += [f"vt{bit} t{bit} 0 dc 0" for bit in range(6)]
-    lines += [".options reltol=1e-5 vntol=1e-7 abstol=1e-17 gmin=1e-15"]
+    lines += [".options reltol=1e-4 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear"]
     deck = write_bench(pathlib.Path(workdir) / "bias_state.sp", "* bias blocks alone", lines)
     session = Session(deck)
     session.run(f"option temp={temp}")
-    session.alter("vsup", f"dc={vdd}")
-    for bit, level in enumerate(code_levels(code, vdd)):
-        session.alter(f"vt{bit}", f"dc={level}")
     session.run("save v(vdc) v(vdc_lp) i(vmtrim) @n.xcore.xpa.nsg13_lv_pmos[ids]")
 
-    # Start up from zero and take the last point, because a plain op of the self-biased core can fall
+    # Power up over 10 us and take the last point, because a plain op of the self-biased core can fall
     # through to ngspice's transient op for some mismatch samples
-    session.analysis("tran 100u 30m 0 100u uic", stop=30e-3)
+    session.analysis("tran 20u 30m 0 20u", stop=30e-3)
     core = abs(float(np.real(session.vector("@n.xcore.xpa.nsg13_lv_pmos[ids]"))[-1]))
     if not core > operating.CORE_MINIMUM:
         raise OperatingPointError(f"bias core current {core:.3g} A is not above 1 nA")
@@ -179,6 +176,10 @@ class Channel:
             if value is None:
                 raise SimulationError(f"no start level for the {level} capacitor on net {net}")
             lines.append(f".ic v({node})={value:.5f}")
+
+        # Start the trim pins at their levels too, because a pin that charges through its RC from 0 V
+        # stalls the time step at the slow corner
+        lines += [f".ic v(t{bit})={level:.5f}" for bit, level in enumerate(code_levels(self.code, self.vdd))]
         return lines
 
     def settle(self, temp, vdd, code):
