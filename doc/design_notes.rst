@@ -26,31 +26,58 @@ device, so every cell sees the same shared-source level.
 The DC operating point falls into a collapsed state
 ---------------------------------------------------
 
-ngspice's Newton iteration, gmin stepping and source stepping all fail on the whole channel, and its
-pseudo-transient returns a state in which the state capacitors sit near ground or near vdd. A log-domain
-state far from vdc carries an exponentially large or small current and recovers only at a rate set by I0 and
-the capacitor, so the low-pass takes more than 0.5 s at tt. Newton also fails when it starts from a settled
-transient state. The benches therefore use no operating point at all. Every channel bench is one transient
-with `uic`, whose state capacitors start at levels taken from a short run of the bias blocks alone (vdc for
-the band-pass, vdc_lp and vdc_lp less n UT ln 5 for the low-pass), and which is paused with ngspice's stop
-and resume wherever the bench must read it or change a trim pin. The ICs go on the internal node of each
-cap_cmim, because the kit's 55 mOhm series resistor lets the outer node follow an internal node that starts
-at 0 V. AC sweeps and .noise need an operating point, so the trim reads step responses (below) and the noise
-row stays open.
+A plain `op` of the whole channel fails through Newton, gmin stepping and source stepping, and ngspice's
+transient op then returns a collapsed state (the band-pass output near ground, ibp at several nA, the core
+nearly off). A log-domain state far from vdc carries an exponentially large or small current and recovers
+only at a rate set by I0 and the capacitor, so the low-pass takes more than 0.5 s at tt.
 
-The same hazard applies to a real power-up. Started from 0 V on every capacitor, the low-pass of the tt
-channel still carried 200 pA at iout after 0.4 s. A power-up precharge of the state capacitors is not built
-yet and is listed in signoff/pending.
+Newton does converge when it starts near the working state. An earlier note here said that it fails from a
+settled transient state, which was wrong: with a `.nodeset` on every circuit node taken from the last
+point of a 50 ms `uic` transient, `op` converges in one call at tt in 0.03 s, with the bias nodes within
+10 uV of the transient's end. Every channel bench therefore takes its operating point in three steps
+(gamma.bench, Channel.settle):
 
-The trim reads step responses
------------------------------
+1. The bias blocks alone are powered up through a 10 us supply ramp, and their vdc, vdc_lp and I0 are read
+   after 30 ms.
+2. The channel deck starts every state capacitor at its level (.ic on the internal node of each cap_cmim,
+   because the kit's 55 mOhm series resistor lets the outer node follow an internal node that starts at
+   0 V) and runs a settling transient with `uic`.
+3. The same deck is loaded again with a `.nodeset` on every circuit node from the transient's last point,
+   and `op` runs. A point reached through gmin stepping, source stepping or the transient op is refused,
+   and so is a point whose core current is not above 1 nA, whose vdc is more than 10 mV from the bias
+   blocks' own, or whose ibp is not within 0.5 to 2 times I0. The transient's end and the point must agree
+   on the bias nodes within 1 mV, which shows that the two loads drew the same mismatch sample.
 
-Each trim sweep is the response of the test port ibp to a 20 pA input step with a 100 us edge, turned into a
-complex response from 20 to 125 Hz by differentiating input and output on one grid (gamma.response). Below
-20 Hz the record is too short and above 125 Hz the input node and the expanders add about 10 degrees of lag,
-which a biquad fit cannot follow within its 5% residual. The first corner runs read the sweep 50 ms after a
-code change and failed the fit with 15% to 18% residual, because a code change moves I0 by up to 40% and the
-band-pass was still ringing on it. The sweep now waits 120 ms.
+If Newton fails after 50 ms of settling, the transient is run again for 0.2 s and then 0.6 s. Two of ten
+tt mismatch samples needed the longer settling in the first channel run on this scheme.
+
+AC sweeps, `.noise` and the tone transients all start from this point, so the trim reads AC sweeps of the
+test port and the noise row has a figure. The temperature of each analysis is set with `option temp` and
+the supply and trim pins with `alter`, so the deck text is the same at every condition of a run.
+
+The trim reads AC sweeps
+------------------------
+
+The first cut read step responses of the test port ibp, because it had no operating point, and needed
+120 ms of waiting after each code change. Each trim sweep is now an AC sweep of i(vmibp) from 10 to 320 Hz
+at 60 points a decade. The fit takes 0.6 to 1.7 times the phase-zero frequency, where the input node's and
+the expanders' parasitic poles still leave the response within a few percent of a biquad.
+
+The bias state stalled the time step
+------------------------------------
+
+The first bias-state run started the bias blocks with `uic` at reltol 1e-5, with the trim pins on their
+own sources. At ss with the bcs resistor and capacitor corners the time step collapsed at 0.13 ms on a
+trim pin's branch current. The bias blocks are now powered up through the same 10 us ramp as the startup
+bench, with the pins tied to the rails and reltol 1e-4, which is ample for the vdc and I0 checks.
+
+The 10 Hz output needs a silent transient as its reference
+----------------------------------------------------------
+
+The zero-input output of the operating point and the mean of a silent tone transient of 0.36 s differ by
+0.004 pA at tt, the Newton tolerance of the point against the transient's own error. That is 0.1% of the
+50 Hz outputs but 2.6% of the 0.16 pA output at 10 Hz. The selectivity bench therefore subtracts the mean
+of a silent transient of the same length and tolerances, and the channel bench keeps the point's value.
 
 Newton needs 25 iterations a point at reltol 1e-5
 -------------------------------------------------
