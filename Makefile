@@ -7,14 +7,16 @@ CONFIG := signoff/gamma_channel.toml
 
 .PHONY: check test signoff tables channel floor crossings pending clean
 
-# README test command: tests, whole sign-off, then the open list
-check: test signoff pending
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# README test command: tests, the drawn band-pass, whole sign-off of every configuration, then the open list
+check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "Open items (signoff/pending):"
