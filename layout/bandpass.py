@@ -228,11 +228,21 @@ class Slice:
             self.drawing.vwire("m2", x, low - 0.2, high + 0.2)
 
 
+def cell_width(drawing, kind):
+    """Width of a cell's devices, from its left device edge to its right one."""
+    if kind == "source":
+        return drawing.devices["bandpass.xn0"].x1
+    device = {role: drawing.devices[f"{kind}.{role}"] for role in SIZES[kind]}
+    width = max(device["xp1"].x1, device["xp2"].x1, device["xp3"].x1 + 2.0, device["xn1"].x1)
+    if "xn2" in device:
+        width = max(width, device["xn2"].x1 + 0.6 + device["xn3"].x1)
+    return width
+
+
 def e_cell(drawing, kind, left, base, nets, bus_y):
     """One E+ or E- cell: feedback pmos, the matched exponential pair, the sink and the E- mirror."""
     sizes = SIZES[kind]
-    width = max(drawing.devices[f"{kind}.{role}"].x1 for role in ("xp1", "xp2", "xp3", "xn1"))
-    right = left + width
+    right = left + cell_width(drawing, kind)
     columns = {"s": left - 1, "vm": left - 2, "vp": left - 3, "vbn": left - 4, "gnd": left - 5,
                "m": right + 1, "d": right + 2, "out": right + 3, "vdd": right + 4}
     wires = Slice(drawing, columns)
@@ -240,21 +250,23 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     y = base
     hv = []
 
-    # Mirror pair with a shared source and its substrate tie
+    # Mirror pair, sources on the left as drawn, tied down to a substrate tie below them
     if "xn2" in sizes:
         mirror = drawing.devices[f"{kind}.xn2"]
         gap = 0.6
         middle = left + mirror.x1 + gap / 2
         tie = drawing.place("ties.ptap", middle - 0.5, y)
-        wires.strip("gnd", Placed(drawing.devices["ties.ptap"], tie.x, tie.y), "left", tie.y + 0.5)
         y += 2.6
         xn2 = drawing.place(f"{kind}.xn2", left, y)
         xn3 = drawing.place(f"{kind}.xn3", left + mirror.x1 + gap, y)
-        drawing.rect("m1", xn2.strip_right - 0.16, tie.y + 0.5, xn3.strip_left + 0.16, xn2.top)
-        bar_y, _, _ = gate_contact(drawing, xn2, "above")
+        for device in (xn2, xn3):
+            drawing.rect("m1", device.strip_left, tie.middle, device.strip_left + 0.16, device.bottom + 0.1)
+        drawing.rect("m1", columns["gnd"] - 0.15, tie.middle - 0.15, xn3.strip_left + 0.16, tie.middle + 0.15)
+        wires.reach("gnd", tie.middle)
+        bar_y, start, _ = gate_contact(drawing, xn2, "above")
         gate_contact(drawing, xn3, "above")
-        drawing.rect("m1", xn2.strip_left, xn2.top - 0.1, xn2.strip_left + 0.16, bar_y + 0.13)
-        wires.bar("m", bar_y, xn2.strip_left, xn3.poly[1])
+        drawing.rect("m1", xn2.strip_right - 0.16, xn2.top - 0.1, xn2.strip_right, bar_y + 0.13)
+        wires.bar("m", bar_y, start, xn3.poly[1])
         wires.strip("out", xn3, "right")
         hv += [(xn2, 0.6), (xn3, 0.6)]
         y = xn2.top + 2.0
@@ -278,7 +290,7 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     wires.strip("s", xp1, "left")
     wires.strip("d", xp1, "right")
     ntap = drawing.place("ties.ntap", left + (xp1.right_edge - xp1.left_edge) / 2 - 0.5, xp1.top + 1.0)
-    wires.strip("s", Placed(drawing.devices["ties.ntap"], ntap.x, ntap.y), "left")
+    wires.strip("s", ntap, "left")
     xp2 = drawing.place(f"{kind}.xp2", left, xp1.top + 3.0)
     bar_y, start, stop = gate_contact(drawing, xp2, "above")
     wires.bar("vm", bar_y, start, stop)
@@ -294,7 +306,7 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     wires.strip("s", xp3, "left")
     ntap = drawing.place("ties.ntap", xp3.right_edge + 1.0, xp3.bottom)
     drawing.rect("m1", xp3.strip_right - 0.16, xp3.bottom, ntap.x + 0.5, xp3.top)
-    wires.strip("vdd", Placed(drawing.devices["ties.ntap"], ntap.x, ntap.y), "right", xp3.middle)
+    wires.strip("vdd", ntap, "right", xp3.middle)
     drawing.rect("nwell", left - 0.31, xp3.bottom - 0.31, ntap.x + 1.24, max(xp3.top + 0.31, ntap.y + 1.24))
 
     # Thick oxide over every hv device and its gate extensions
@@ -303,13 +315,11 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
 
     buses = {"vdd": "vdd", "gnd": "gnd", "vbn": "vbn", "vp": vp, "vm": vm, "out": out}
     wires.finish(buses, bus_y)
-    return columns["gnd"] - 0.15, columns["vdd"] + 0.15
 
 
 def source_cell(drawing, left, base, bus_y):
     """The hv pmos I0 source that sets the damping, with its well tie on the left."""
-    device = drawing.devices["bandpass.xn0"]
-    right = left + device.x1
+    right = left + cell_width(drawing, "source")
     columns = {"vdd": left - 4, "vbp": left - 5, "v1": right + 1}
     wires = Slice(drawing, columns)
     xn0 = drawing.place("bandpass.xn0", left, base + 2.0)
@@ -321,7 +331,6 @@ def source_cell(drawing, left, base, bus_y):
     drawing.rect("nwell", ntap.x - 0.7, xn0.bottom - 1.0, xn0.right_edge + 0.62, xn0.top + 0.62)
     drawing.rect("tgo", xn0.left_edge - 0.62, xn0.bottom - 1.0, xn0.right_edge + 0.62, xn0.top + 0.62)
     wires.finish({"vdd": "vdd", "vbp": "vbp", "v1": "v1"}, bus_y)
-    return columns["vbp"] - 0.15, columns["v1"] + 0.15
 
 
 def capacitor_array(drawing):
@@ -398,32 +407,26 @@ def main():
     bus_y = {net: channel + (len(BUSES) - 1 - index) * TRACK_PITCH for index, net in enumerate(BUSES)}
     base = bus_y["vdd"] + 1.5
 
-    # Cells side by side, centred over the array
-    widths = []
-    for name, kind, *_ in CELLS:
-        if kind == "source":
-            widths.append(5.15 + drawing.devices["bandpass.xn0"].x1 + 1.15)
-        else:
-            width = max(drawing.devices[f"{kind}.{role}"].x1 for role in ("xp1", "xp2", "xp3", "xn1"))
-            widths.append(5.15 + width + 4.15)
+    # Cells side by side, centred over the array, with five track pitches on the left and up to four on the right
+    spans = [5.15 + cell_width(drawing, kind) + (1.15 if kind == "source" else 4.15) for _, kind, *_ in CELLS]
     gap = 2.0
-    x = middle - (sum(widths) + gap * (len(widths) - 1)) / 2
-    extent = [x, x]
-    for (name, kind, vp, vm, out), width in zip(CELLS, widths):
+    start = middle - (sum(spans) + gap * (len(spans) - 1)) / 2
+    x = start
+    for (name, kind, vp, vm, out), span in zip(CELLS, spans):
         print(f"layout: placing {name} ({kind})", flush=True)
         left = snap(x + 5.15)
         if kind == "source":
             source_cell(drawing, left, base, bus_y)
         else:
             e_cell(drawing, kind, left, base, (vp, vm, out), bus_y)
-        x += width + gap
-    extent[1] = x - gap
+        x += span + gap
+    stop = x - gap
 
     # Channel buses, labelled where they are ports
     for net, y in bus_y.items():
-        drawing.hwire("m3", extent[0], extent[1], y)
+        drawing.hwire("m3", start, stop, y)
         if net in PORTS:
-            drawing.label(net, "m3", extent[0] + 0.5, y)
+            drawing.label(net, "m3", start + 0.5, y)
 
     # Array plates up to the channel on Metal4
     drawing.via("topvia2", middle, v1_bus)
