@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gamma_channel.toml
 
-.PHONY: check test signoff tables channel floor crossings pending clean
+.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -48,6 +48,15 @@ crossings:
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0; \
 	done; done 2>&1 | tee build/crossings.log
+
+# Band-pass layout from the kit's PCells, into build/gds/bandpass.gds
+layout:
+	$(PYTHON) layout/bandpass.py
+
+# Picture of the drawn band-pass in doc/
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+		-rd gds=build/gds/bandpass.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build spec
