@@ -57,9 +57,9 @@ def code_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(6)]
 
 
-def bias_state(workdir, temp, vdd, code):
+def bias_state(workdir, temp, vdd, code, includes=()):
     """vdc, vdc_lp and I0 of the bias blocks alone, 30 ms after power-up."""
-    lines = [
+    lines = [f".include {path}" for path in includes] + [
         f"vsup sup 0 pwl(0 0 10u {vdd})",
         "rsup sup vdd 100",
         "xcore vdd 0 vbpc vx bias_core",
@@ -93,13 +93,16 @@ def netlist_subcircuits(text):
     return bodies
 
 
-def state_capacitors(text):
+def state_capacitors(text, levels=("bandpass", "lowpass")):
     """The internal node and top-plate net of each cap_cmim in the band-pass and the low-pass."""
     found = []
+    subcircuits = netlist_subcircuits(text)
     for level, instance in (("bandpass", "xdut.xbp"), ("lowpass", "xdut.xlp")):
-        if level not in netlist_subcircuits(text):
+        if level not in levels:
+            continue
+        if level not in subcircuits:
             raise SimulationError(f"no {level} subcircuit in the channel's netlists")
-        _, body = netlist_subcircuits(text)[level]
+        _, body = subcircuits[level]
         for line in body.splitlines():
             words = line.split()
             if len(words) >= 4 and words[0].lower().startswith("x") and "cap_cmim" in (word.lower() for word in words):
@@ -110,9 +113,13 @@ def state_capacitors(text):
 
 
 class Channel:
-    """One channel deck, reloaded at each condition and held at its DC operating point."""
+    """One channel deck, reloaded at each condition and held at its DC operating point.
 
-    def __init__(self, name, workdir=None, floor=None):
+    The device under test is xdut, a gamma_channel unless a fixture subcircuit with the same ports
+    (vdd gnd in iout ibp iref t0 to t5) and the same instance names inside is given.
+    """
+
+    def __init__(self, name, workdir=None, floor=None, levels=UPPER_LEVELS, fixture=None, filters=None):
         self.root = pathlib.Path.cwd()
         self.workdir = pathlib.Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
         self.name = name
@@ -124,16 +131,18 @@ class Channel:
         netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text() \
             if os.environ.get("SIGNOFF_NETLIST") else ""
         given = netlist_subcircuits(netlist)
-        self.includes = [self.root / "circuits" / f"{level}.sp" for level in UPPER_LEVELS if level not in given]
-        text = netlist + "".join(path.read_text() for path in self.includes)
-        self.capacitors = state_capacitors(text)
+        self.includes = [self.root / "circuits" / f"{level}.sp" for level in levels if level not in given]
+        self.fixture = fixture.splitlines() if fixture else []
+        self.top = netlist_subcircuits(fixture).popitem()[0] if fixture else "gamma_channel"
+        text = netlist + "".join(path.read_text() for path in self.includes) + (fixture or "")
+        self.capacitors = state_capacitors(text, filters or ("bandpass", "lowpass"))
         self.session = None
         self.temp = self.vdd = self.code = None
         self.expected = None
         self.nodesets = []
 
     def _lines(self, extra):
-        lines = [f".include {path}" for path in self.includes]
+        lines = [f".include {path}" for path in self.includes] + self.fixture
         lines += [
             f".options {OPTIONS.format(reltol=self.reltol)}",
             "",
@@ -142,7 +151,7 @@ class Channel:
             "rsup sup vdd 100",
             "",
             "* channel with static trim pins, driven through 10 us edges",
-            "xdut vdd 0 in iout ibp iref t0 t1 t2 t3 t4 t5 gamma_channel",
+            f"xdut vdd 0 in iout ibp iref t0 t1 t2 t3 t4 t5 {self.top}",
         ]
         for bit in range(6):
             lines += [f"vt{bit} t{bit}s 0 dc 0", f"rt{bit} t{bit}s t{bit} 100k", f"ct{bit} t{bit} 0 100p"]
@@ -185,7 +194,7 @@ class Channel:
     def settle(self, temp, vdd, code):
         """Take the DC operating point at these conditions: a settling transient, node sets, then Newton."""
         self.temp, self.vdd, self.code = temp, vdd, code
-        self.expected = bias_state(self.workdir, temp, vdd, code)
+        self.expected = bias_state(self.workdir, temp, vdd, code, self.includes)
         progress(f"{self.name}: bias alone at {temp} C, {vdd} V, code {code}: vdc {self.expected.vdc:.4f} V, "
                  f"I0 {self.expected.i0 * 1e12:.1f} pA")
 
@@ -230,7 +239,7 @@ class Channel:
     def set_code(self, code):
         """Change the trim pins and take the new point from the node sets already loaded, or settle again."""
         self.code = code
-        self.expected = bias_state(self.workdir, self.temp, self.vdd, code)
+        self.expected = bias_state(self.workdir, self.temp, self.vdd, code, self.includes)
 
         # Reload the same deck, because the bias deck has replaced it in ngspice
         self._load(f"{self.name}_point.sp", self.nodesets)
@@ -296,9 +305,9 @@ def trim_channel(channel):
     return result
 
 
-def trimmed_channel(name):
+def trimmed_channel(name, **options):
     """Trim at 27 C and 0.7 V, then hand back the channel at the run's conditions with that code."""
-    channel = Channel(name)
+    channel = Channel(name, **options)
     result = trim_channel(channel)
     temp, vdd = conditions()
     if channel.code != result.code or (temp, vdd) != (channel.temp, channel.vdd):
