@@ -8,7 +8,11 @@
 .include circuits/bias_core.sp
 .include circuits/bias_trim.sp
 .include circuits/bias_mirrors.sp
-.options abstol=1e-17 gmin=1e-15 reltol=1e-4 method=gear
+
+* Keep abstol at 1 fA
+* With the core stuck off every node sits at microvolts, and an abstol of 1e-17 A stalls the time step
+* below a picosecond there, so the bench would never report the dead core.
+.options abstol=1e-15 gmin=1e-15 reltol=1e-4 method=gear
 
 * Ramp the supply through its source resistance
 vsup vsup 0 pwl(0 0 {ramp_time} {vdd})
@@ -21,11 +25,12 @@ xmir vdd 0 itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 .control
 set num_threads=1
+save v(vdd) @n.xcore.xpa.nsg13_lv_pmos[ids]
 echo "startup: supply ramp and 40 ms transient"
 tran 20u 40m 0 20u
 
-* Take the core current from the resistor drop
-let core = (v(vdd) - v(xcore.r)) / 21e6
+* Take the core current from the diode device
+let core = abs(@n.xcore.xpa.nsg13_lv_pmos[ids])
 let last = length(time) - 1
 let final = core[last]
 echo "startup: final core current $&final A"

@@ -76,12 +76,168 @@ The first pedestal was one hv nmos of 1.67/5 um beside the 0.5/5 um I0_lp unit, 
 reference copy built the same way gave 88 pA in place of 120 pA at tt, because the narrow-width effect does
 not scale a 0.5 um device. The pedestal is now four repeated 0.5/5 um units and the reference five.
 
-The low-pass loop fixtures stop at power-up
--------------------------------------------
+The trim mirrors a regenerated unit line
+---------------------------------------
 
-The loops deck drives each E cell, compressor and expander alone from the bias blocks, and steps its input
-gate by 1 mV to read the phase margin from the overshoot of the shared source. Every fixture built with the
-low-pass sizes (30 pA) stopped within 0.5 ms of the start with "timestep too small" on the source that drives
-its input gate, whether that source was a plain voltage source or a controlled one, and whichever low-pass
-fixture came last. The deck now holds the band-pass fixtures only, and the low-pass loops stand open in
-signoff/pending.
+bias_trim copies about a fifth of the core current with xcopy, an lv pmos of 2/93 um that is as wide as the
+core diode xpa, turns it around in a pair of 30/30 um hv nmos, and feeds it into a diode of 11 hv pmos units
+(xdiode). Every leg is a finger count of that same 12/6 um unit: 28 units fixed (xbase) and 32, 16, 8, 4, 2
+and 1 units switched by trim5 to trim0. The trimmed current is therefore (28 + code)/60 of its mid-code
+value at every corner, and gamma.trim holds that law as 0.528 + 0.01886 code times the core current.
+
+.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, clean sign-off run of this landing)
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (% of mid-code)
+     - Code 0 / mid-code
+     - Code 63 / mid-code
+     - Mid-code current (nA)
+     - Core current (nA)
+   * - tt
+     - 1.667
+     - 0.467
+     - 1.516
+     - 3.144
+     - 2.778
+   * - slow_cold
+     - 1.667
+     - 0.467
+     - 1.516
+     - 2.102
+     - 1.859
+   * - fast_hot
+     - 1.667
+     - 0.467
+     - 1.516
+     - 4.900
+     - 4.330
+
+The span is 0.47 to 1.52 of mid-code, 3.25:1, against the 2.4:1 that the first cut needed over its corners
+and samples (Design review, Review of the first cut, D4). The mid-code current is 1.13 times the core
+current. The codes that the trim chose in the clean sign-off run of this landing (schematic) are listed
+below. Samples that the channel bench could not finish are left out (see the last paragraph of this note).
+
+.. list-table:: Trim codes
+   :header-rows: 1
+
+   * - Corner
+     - Bandpass bench
+     - Channel bench, mismatch samples
+     - Codes to spare
+   * - tt
+     - 26
+     - 22, 21, 28, 24, 28 (samples 1, 3, 4, 5, 8)
+     - 21 low, 35 high
+   * - slow_cold
+     - 47
+     - 41, 41, 50, 44, 42, 50, 46 (samples 1, 3, 4, 5, 6, 8, 10)
+     - 13 high
+   * - fast_hot
+     - 8
+     - 5, 9, 9 (samples 1, 8, 9)
+     - 5 low
+
+Two earlier forms failed:
+
+- Legs that mirror vbpc directly need a W/L of 1/500 of the core diode for a unit. A 0.2/100 um lv pmos unit
+  against the 2/20 um diode carries 0.73 of its W/L share at ss and 2.2 at ff (single-device runs at 3 nA),
+  so narrow units cannot hold the law over corners, and 2 um wide units would need 1 mm of length.
+- Thin-oxide units of 2/10 um on the regenerated line made the law bow, with steps from 1.65% at code 0 to
+  1.95% at code 56 at fast_hot. Each thin-oxide unit leaks about 1.3 pA of gate current at ff and 50 C,
+  and a parked leg leaks more than a running one, against a diode current of 0.8 nA. The hv pmos units have
+  no gate leakage, and the steps are flat within 1.663% to 1.668% at every corner.
+
+The extra stages raise the band-pass noise at tt from 1.10 to 1.15 pA (bandpass bench at 27 C and 0.7 V,
+schematic, the first-cut trim at code 33 against this trim at code 28).
+
+The trimlaw bench recodes the pins with alter and runs an operating point at each of the 64 codes. From the
+zero guess, Newton on the bias blocks sometimes falls through to ngspice's transient operating point, which
+ends on a point that is not a solution (at fast_hot code 2 it left 23 nA in xcopy and 5 pA in xnd). The
+bench therefore gives every node of the chain a guess near the running state, allows 2000 Newton
+iterations, and prints nothing unless the core current is above 1 nA at every code. The same fall-through
+stops the channel bench at some mismatch samples: the bias-alone operating point of gamma.bench, taken
+from the zero guess, lands in the transient operating point at tt samples 2, 7, 9 and 10 and slow_cold
+samples 2, 7 and 9. Over all 64 codes of the bias blocks alone at tt, these seeds fall through 74 times
+with this trim and 32 times (seed 9 only) with the first-cut trim. Node sets, 2000 Newton iterations, a
+smaller turnaround, a 1:1 copy and narrower units did not remove it, and it is still open.
+
+The start-up bench runs at an abstol of 1 fA
+--------------------------------------------
+
+With the core stuck off every node of the bias blocks sits at microvolts, and at an abstol of 1e-17 A the
+time step of the start-up transient fell below 1 ps there, so a dead core ran past signoff's time-out
+instead of printing core_dead. The start-up bench takes the core current from the diode xpa and runs at
+an abstol of 1e-15 A. Together the two changes move the start-up times by at most 0.07 ms.
+
+.. list-table:: Start-up time, core current within 10% of its final value (startup bench, schematic, clean sign-off run of this landing)
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp (ms)
+     - 10 ms ramp (ms)
+     - Final core current (nA)
+   * - tt
+     - 0.103
+     - 7.06
+     - 2.78
+   * - slow_cold
+     - 0.256
+     - 9.48
+     - 1.86
+   * - fast_hot
+     - 0.069
+     - 5.49
+     - 4.33
+
+The planted fault tests/faults/startup_inject_on_nb.patch drains the injection device into nb instead of
+vbpc. It holds the core off at tt and slow_cold with both ramps and at fast_hot with the 10 us ramp, and
+the startup row fails.
+
+Loop gain is measured by double injection
+-----------------------------------------
+
+The loops bench copies every level of the channel that holds a flipped follower into its run folder, with
+the feedback gate of each follower cut from its drain. The cut is a 1 kOhm resistor, a Norton current
+source across it for the series voltage, and a current source into the gate side, all idle at zero. The
+channel takes its operating point as the other benches do, and each loop then gets two AC sweeps from
+0.1 Hz to 1 GHz, one for each injection. The return ratio is (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's
+double injection in the form that Tian gives for a node), and the phase margin is taken at every unity
+crossing, with the phase in (-180, 180] because the cut also lies on the filters' own loops.
+
+Two ngspice traps shaped the probe:
+
+- ngspice rewrites the word probe inside netlist lines (a node named probe1_x reached the parser as
+  "save 1_x"), so the probe elements and nodes are named cut.
+- A zero-volt source at the cut carries only gate leakage, and Newton could not settle its branch current
+  to an abstol of 1e-17 A, so the probed channel had no operating point. The resistor has no branch
+  current.
+
+.. list-table:: Smallest phase margin over the 20 follower loops at mid-code (loops bench, schematic, clean sign-off run of this landing)
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Loop that sets it
+     - Crossover (kHz)
+   * - tt
+     - 9.2
+     - xdut.xsq.xsqc (eplus)
+     - 25.7
+   * - slow_cold
+     - 10.5
+     - xdut.xsq.xsqc (eplus)
+     - 19.8
+   * - fast_hot
+     - 26.9
+     - xdut.xsq.xlsq (log_compressor)
+     - 30.6
+
+Every follower misses the 45 deg of the specification's stability row. At tt the band-pass, LOG and EXP
+loops cross near 35 kHz with 20 to 25 deg, the low-pass loops near 5 to 11 kHz with 20 to 38 deg, and the
+squarer loops near 22 kHz with 9 to 26 deg. The follower has its dominant pole at the drain node d, which
+carries only the feedback gate and the wire, and its second pole at the shared source s, which carries the
+gate capacitance of both 40 um2 exponential devices, so the two poles sit within a factor of about two.
+In a copy of the cells with 250 fF of cap_cmim from d to gnd, the band-pass, LOG, EXP and low-pass loops
+reach 61 to 88 deg and LOG_lp 42 deg at tt, while the squarer loops stay at 13 to 25 deg with a notch in
+the return ratio near 3 kHz, where the four cells on vsq interact.

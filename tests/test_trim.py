@@ -140,15 +140,19 @@ def test_mismatched_arrays_raise():
 # Trim law
 
 def test_factor_law():
-    assert trim.factor(0) == pytest.approx(0.55)
-    assert trim.factor(32) == pytest.approx(1.014)
-    assert trim.factor(63) == pytest.approx(1.4635)
+    assert trim.factor(0) == pytest.approx(0.528)
+    assert trim.factor(32) == pytest.approx(1.13152)
+    assert trim.factor(63) == pytest.approx(1.71618)
+
+    # Both ends against mid-code, as the trim-law bench prints them
+    assert trim.factor(0) / trim.factor(32) == pytest.approx(0.4666, abs=1e-4)
+    assert trim.factor(63) / trim.factor(32) == pytest.approx(1.5167, abs=1e-4)
     for code in (-1, 64):
         with pytest.raises(TrimError):
             trim.factor(code)
 
 
-@pytest.mark.parametrize("f0, expected", [(50.0, 32), (0.73 * 50.0, 58), (1.46 * 50.0, 10)])
+@pytest.mark.parametrize("f0, expected", [(50.0, 32), (0.73 * 50.0, 54), (1.46 * 50.0, 13)])
 def test_code_for_known_answers(f0, expected):
     assert trim.code_for(f0, 32) == expected
 
@@ -180,7 +184,7 @@ def test_trim_out_of_range_raises(ratio):
 @pytest.mark.parametrize("offset, first, expected", [(-0.1, 40, 39), (0.1, 40, 41)])
 def test_trim_takes_the_better_neighbour(offset, first, expected):
     # The first guess lands one code off, high in one case and low in the other
-    measure = chip(45.0, offset=offset)
+    measure = chip(44.0, offset=offset)
     assert trim.code_for(measure.f0(32), 32) == first
     result = trim.trim(measure)
     assert result.code == expected == best_code(measure)
@@ -191,8 +195,8 @@ def test_trim_keeps_a_code_when_the_neighbour_is_worse():
     log = []
     measure = chip(0.73 * trim.TARGET_HZ, log=log)
     result = trim.trim(measure)
-    assert log == [32, 58, 57]
-    assert result.code == 58
+    assert log == [32, 54, 55]
+    assert result.code == 54
 
 
 def test_trim_moves_at_most_one_step():
