@@ -190,6 +190,9 @@ an abstol of 1e-15 A. Together the two changes move the start-up times by at mos
      - 5.49
      - 4.33
 
+At the crossings outside CI the core starts in 0.075 and 6.7 ms at fast_hot and 0.65 V, and in 0.130 and
+7.8 ms at slow_cold and 0.8 V (10 us and 10 ms ramps, startup bench, schematic).
+
 The planted fault tests/faults/startup_inject_on_nb.patch drains the injection device into nb instead of
 vbpc. It holds the core off at tt and slow_cold with both ramps and at fast_hot with the 10 us ramp, and
 the startup row fails.
