@@ -27,13 +27,10 @@ xc2_03 v2 gnd cap_cmim w=48.2u l=48.2u
 xin  vdd gnd v1 vin v1 vbn eminus
 xfb  vdd gnd v1 v2 v1 vbn eplus
 xdmp vdd gnd v1 vdc v1 vbn eminus
-xn0  v1 vbp vdd vdd sg13_hv_pmos w=5u l=5u   ; I0 source that sets the damping
+xn0  v1 vbp vdd vdd sg13_hv_pmos w=14u l=7u   ; I0 source that sets the damping
 
 * second integrator
 xfw  vdd gnd v2 v1 v2 vbn eminus
 xref vdd gnd v2 vdc v2 vbn eplus
 
-* wire estimates
-cw_v1 v1 gnd 10f
-cw_v2 v2 gnd 10f
 .ends bandpass

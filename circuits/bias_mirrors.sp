@@ -7,45 +7,48 @@
 rjoin itrim vbn 1
 
 * Divide the trim current by 10 into the I0 line
-xdn1 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1           ; I0 unit, ten in parallel give the 10:1
-xdn2 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn3 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn4 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn5 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn6 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn7 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn8 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn9 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
-xdn10 vbn vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1
+* Every I0 leg is this 10/10 um unit. At 100 um2 its sigma VT is 0.7 mV, 2% of I0, half that of the 5/5 um unit.
+xdn1 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1         ; I0 unit, ten in parallel give the 10:1
+xdn2 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn3 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn4 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn5 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn6 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn7 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn8 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn9 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdn10 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
 
 * Turn I0 into the PMOS line
-xnvbp vbp vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
-xdp vbp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1            ; PMOS I0 unit, thick oxide for no gate leakage
+xnvbp vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1        ; one I0 unit leg
+xdp vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1           ; PMOS I0 unit, W/L 2 so its VSG leaves xnvbp 4 UT at ss, 0 C, 0.65 V
 
 * Divide I0 by 10 into the low-power NMOS line
-xpvbnlp vbn_lp vbp vdd vdd sg13_hv_pmos w=5u l=5u ng=1     ; one PMOS I0 leg
-xdnlp1 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; low-power unit, ten in parallel give I0/10
-xdnlp2 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp3 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp4 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp5 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp6 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp7 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp8 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp9 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
-xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1
+* Every I0_lp leg is this 4/40 um unit (W/L of the old 0.5/5 um). Its sigma VT is 0.55 mV, 1.6% of I0_lp, against 12.5% at 2.5 um2.
+xpvbnlp vbn_lp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1    ; one PMOS I0 leg
+xdnlp1 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1  ; low-power unit, ten in parallel give I0/10
+xdnlp2 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp3 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp4 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp5 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp6 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp7 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp8 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp9 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
 
 * Turn I0/10 into the low-power PMOS line
-xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
-xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1  ; low-power PMOS unit
+* iref copies this line five times, so its two devices set most of iref's error
+xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
+xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u ng=1   ; low-power PMOS unit, 245 um2 for 0.29 mV sigma VT, W/L 0.2 for headroom
 
 * Stack the common-mode level at I0 under vx
 xpvdc vdc vdc vx vx sg13_lv_pmos w=2u l=20u ng=1           ; same exponential unit as the core, own well
-xnvdc vdc vbn gnd gnd sg13_hv_nmos w=5u l=5u ng=1          ; one I0 unit leg
+xnvdc vdc vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1        ; one I0 unit leg
 
 * Stack the low-power common-mode level at I0/10 under vx
 xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of xpvdc
-xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 ; one low-power NMOS leg
+xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
 
 * Estimate wire loads
 cw_vbn vbn gnd 10f

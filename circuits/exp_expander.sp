@@ -1,8 +1,8 @@
 * EXP expander
-.subckt exp_expander vdd gnd vin vdc vbn out wexp=2u lexp=20u wfb=0.3u lfb=10u wsink=5u lsink=5u
+.subckt exp_expander vdd gnd vin vdc vbn out wexp=2u lexp=20u wfb=24u lfb=6u wsink=10u lsink=10u
 * flipped follower holds the shared source
 xp1 d vdc s s sg13_lv_pmos w={wexp} l={lexp}   ; exponential reference device
-xp3 s d vdd vdd sg13_lv_pmos w={wfb} l={lfb}   ; high-VT feedback device keeps xp1 saturated
+xp3 s d vdd vdd sg13_hv_pmos w={wfb} l={lfb}   ; VSG between Vx + 4 UT (ff, 50 C) and vdd - 4 UT (ss, 0 C, 0.65 V)
 xn1 d vbn gnd gnd sg13_hv_nmos w={wsink} l={lsink}   ; bias sink
 
 * expanded output

@@ -17,23 +17,23 @@ xexpt vdd gnd vbpo vdc vbn ibp exp_expander
 xsq vdd gnd vbpo ix vdc vbn vlpin squarer
 
 * low-pass compressor, pedestal and low-pass
-xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u win=0.5u
+xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.5u lexp=50u wfb=6u lfb=5u wsink=4u lsink=40u win=4u wcomp=30u
 * pedestal, four I0_lp units (111 pA), keeps LOG_lp class A under a negative squarer offset
-xped0 vlpin vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u
-xped1 vlpin vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u
-xped2 vlpin vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u
-xped3 vlpin vbn_lp gnd gnd sg13_hv_nmos w=0.5u l=5u
+xped0 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
+xped1 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
+xped2 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
+xped3 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
 xlp vdd gnd vlpin vlpo vdc_lp vbn_lp vbp_lp lowpass
 
 * output expander
-xexpo vdd gnd vlpo vdc_lp vbn_lp iout exp_expander wexp=0.5u lexp=50u wfb=0.15u lfb=20u wsink=0.5u lsink=5u
+xexpo vdd gnd vlpo vdc_lp vbn_lp iout exp_expander wexp=0.5u lexp=50u wfb=6u lfb=5u wsink=4u lsink=40u
 
 * reference output, five I0_lp units that copy I0_lp plus I_ped for the next stage to subtract
-xref0 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u
-xref1 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u
-xref2 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u
-xref3 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u
-xref4 iref vbp_lp vdd vdd sg13_hv_pmos w=0.5u l=5u
+xref0 iref vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u
+xref1 iref vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u
+xref2 iref vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u
+xref3 iref vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u
+xref4 iref vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u
 
 * wire estimates
 cw_vbpo vbpo gnd 20f

@@ -30,6 +30,19 @@ DEVICES = (
     ("hv", "nmos", 10, 2),
     ("hv", "pmos", 5, 5),
     ("hv", "pmos", 0.5, 5),
+    ("hv", "pmos", 24, 6),
+    ("hv", "pmos", 32, 8),
+    ("hv", "pmos", 6, 5),
+    ("hv", "pmos", 4, 10),
+    ("hv", "pmos", 3, 21),
+    ("hv", "pmos", 7, 35),
+    ("hv", "nmos", 10, 10),
+    ("hv", "nmos", 4, 40),
+    ("hv", "nmos", 20, 2),
+    ("hv", "nmos", 24, 12),
+    ("hv", "nmos", 10, 5),
+    ("hv", "nmos", 28, 14),
+    ("hv", "nmos", 56, 14),
 )
 
 CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 50.0}

@@ -13,19 +13,19 @@ SIZES = {
     "eminus": {
         "xp1": ("pmos", "2u", "20u"),
         "xp2": ("pmos", "2u", "20u"),
-        "xp3": ("pmos", "0.3u", "10u"),
-        "xn1": ("nmosHV", "5u", "5u"),
-        "xn2": ("nmosHV", "10u", "2u"),
-        "xn3": ("nmosHV", "10u", "2u"),
+        "xp3": ("pmosHV", "24u", "6u"),
+        "xn1": ("nmosHV", "10u", "10u"),
+        "xn2": ("nmosHV", "20u", "2u"),
+        "xn3": ("nmosHV", "20u", "2u"),
     },
     "eplus": {
         "xp1": ("pmos", "2u", "20u"),
         "xp2": ("pmos", "2u", "20u"),
-        "xp3": ("pmos", "0.3u", "10u"),
-        "xn1": ("nmosHV", "5u", "5u"),
+        "xp3": ("pmosHV", "24u", "6u"),
+        "xn1": ("nmosHV", "10u", "10u"),
     },
     "bandpass": {
-        "xn0": ("pmosHV", "5u", "5u"),
+        "xn0": ("pmosHV", "14u", "7u"),
         "unit": ("cmim", "48.2u", "48.2u"),
     },
     "ties": {
