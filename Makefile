@@ -9,14 +9,15 @@ CONFIG := signoff/gamma_channel.toml
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# README test command: tests, the drawn band-pass, whole sign-off of every configuration, then the open list
-check: test layout signoff pending
+# README test command: tests, the drawn band-pass, the open list, then the whole sign-off of every configuration
+check: test layout pending signoff
 
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Every configuration runs even when an earlier one fails; the target fails if any did
 signoff:
-	set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -28,21 +29,24 @@ tables:
 
 # Main job: the nominal channel at tt, its progress shown as it runs
 CHANNEL_LOG := build/signoff/gamma_channel.sim.channel/spec/channel/tt/command.log
-channel:
+channel: layout
 	rm -f $(CHANNEL_LOG)
 	signoff sim $(CONFIG) channel --corner tt --samples 0 & job=$$!; \
 	until [ -f $(CHANNEL_LOG) ] || ! kill -0 $$job 2>/dev/null; do sleep 1; done; \
 	tail --pid=$$job -f $(CHANNEL_LOG) 2>/dev/null; wait $$job
 
 # Numerical floor: channel and selectivity at tt with reltol and the step cut tenfold
-floor:
-	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt --samples 0
-	GAMMA_FLOOR=1 signoff sim $(CONFIG) selectivity --corner tt
+# Both runs go ahead even when the first misses a row; the target fails if either did
+floor: layout
+	status=0; \
+	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt --samples 0 || status=1; \
+	GAMMA_FLOOR=1 signoff sim $(CONFIG) selectivity --corner tt || status=1; \
+	exit $$status
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := slow_cold slow_cold_high fast_hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := startup power bandpass channel
-crossings:
+crossings: layout
 	mkdir -p build
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \

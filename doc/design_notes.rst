@@ -14,14 +14,33 @@ picoampere mirror and sink is therefore a thick-oxide hv device (hv nmos 5/5 um 
 hv pmos for the sources). The hv gates also remove the gate leakage of the thin oxide from the bias lines.
 Only the exponential devices, which must be lv, stay thin-oxide.
 
-The flipped follower needs a high-VT feedback device
-----------------------------------------------------
+The flipped follower needs a thick-oxide feedback device
+--------------------------------------------------------
 
 Every E cell holds the shared source of its two lv pmos with a flipped voltage follower. The input device
-stays saturated only if the feedback pmos has a VSG at least 0.1 V above its own VSD. The feedback device is
-a narrow, long lv pmos (0.3/10 um, 0.15/20 um at I0_lp), and the source node sits one wide-diode drop (Vx,
-lv pmos 10/1 um) below vdd. The bias block makes vdc as vdd less Vx less the VSG of a replica of the input
-device, so every cell sees the same shared-source level.
+stays saturated only if the feedback pmos has a VSG at least 4 UT above its own VSD. The first cut used a
+narrow, long lv pmos (0.3/10 um, 0.15/20 um at I0_lp) as the feedback device, with the source node one
+wide-diode drop (Vx, lv pmos 10/1 um) below vdd. The review of the first cut (Design review, Review of the
+first cut, D2) measured that level scheme: at fast_hot the Vx diode gave 18 to 23 mV (0.7 UT), so every
+feedback device ran in triode, and at slow_cold the hv nmos diodes under the lv pmos outputs left the
+squarer's E+ outputs 2.6 UT and the E- inputs 2.2 to 3.5 UT of VSD.
+
+The fix has three parts (commits a6b50a1 and 11dcd59):
+
+- Vx is the core current times a second rhigh of about twice R (bias_core, xrx), so it is 5 UT and PTAT
+  at every corner and no longer a diode drop that collapses at ff and 50 C.
+- The feedback device is an hv pmos (24/6 um at I0, 6/5 um at I0_lp, 32/8 and 64/16 um in the squarer)
+  whose VSG lies between Vx + 4 UT at ff, 50 C and vdd - 4 UT at ss, 0 C, 0.65 V. The hv pmos has no gate
+  leakage on the follower's high-impedance node.
+- The hv nmos diodes under the lv pmos outputs have a W/L of 2 to 10 (the E- mirror 20/2 um, the
+  squarer's subtracting mirror 56/14 um), so their VGS leaves the lv pmos above them at least 4 UT at
+  ss, 0 C, 0.65 V.
+
+The headroom bench prints the smallest VDS over UT of every saturated device of the signal path and the
+bias lines at the operating point. Single runs of it in the work tree (`signoff sim
+signoff/gamma_channel.toml headroom --corner C`, schematic channel) gave 4.92 UT at slow_cold (0 C,
+0.65 V; 4.92 to 5.21 over the four conditions) and 4.77 UT at fast_hot (0 C, 0.65 V; 4.77 to 4.86).
+The final figures are in the README's results table.
 
 The DC operating point falls into a collapsed state
 ---------------------------------------------------
@@ -271,3 +290,81 @@ gate capacitance of both 40 um2 exponential devices, so the two poles sit within
 In a copy of the cells with 250 fF of cap_cmim from d to gnd, the band-pass, LOG, EXP and low-pass loops
 reach 61 to 88 deg and LOG_lp 42 deg at tt, while the squarer loops stay at 13 to 25 deg with a notch in
 the return ratio near 3 kHz, where the four cells on vsq interact.
+
+The kit's well tie isolated the wells of the drawn band-pass
+------------------------------------------------------------
+
+The first drawn band-pass placed the kit's ntap1 cell beside the hv pmos feedback device of each E cell.
+That cell carries an nBuLay square under its N+ tie, and under `signoff run signoff/bandpass.toml` DRC
+flagged NBL.a, NBL.b and LU.a, and LVS found the wells unmatched: the buried layer made the tie's well a
+region of its own, so the feedback device's well had no tie in the extracted netlist. layout/bandpass.py
+now draws its own N+ tie (activ inside nwell by 0.24 um, metal 1 and a contact grid at 0.34 um pitch)
+with no buried layer. LU.a asks for a tie within 20 um of every P+ diffusion, and the 24/6 um feedback
+devices are taller than that, so each E cell's tie is as tall as its feedback device and its well is
+drawn over both. With that change the same run gave DRC clean, an LVS match and SIGNOFF PASS.
+
+The schematic's estimated wire loads (10 fF on each band-pass state node and 5 fF on the s, d and m nodes
+of each E cell) have no device in any layout, so they were taken out of circuits/bandpass.sp,
+circuits/eplus.sp and circuits/eminus.sp (commit 11dcd59). The band-pass's loads now come from its
+extraction. The E cells that the squarer and the low-pass use carry no wire estimate since then, and those
+blocks are not drawn yet.
+
+The drawn array's dummy units looked like state capacitors
+----------------------------------------------------------
+
+The channel benches start every state capacitor of the band-pass and the low-pass at its level, and
+find those capacitors as the cap_cmim instances of the two levels. The extracted band-pass also holds the
+dummy units of the common-centroid C1:C2 array, with both plates on ground, and the first run on the
+extracted core asked for a start level of a capacitor on gnd. gamma.bench.state_capacitors now skips a
+cap_cmim whose top plate is gnd or 0 (tests/test_capacitors.py).
+
+A singular matrix stopped one slow_cold sample
+----------------------------------------------
+
+At slow_cold sample 7 the first operating point at 0 C and 0.65 V, after 50 ms of settling, stopped with
+ngspice's "singular matrix" warning at the shared source of the low-pass damping cell (xdut.xlp.xdmp.s),
+and the channel bench failed, so ratio_100_50 had no value for that sample (`signoff sim
+signoff/gamma_channel.toml channel --corner slow_cold`, work tree). The settling loop retried a longer
+transient only after a point that Newton reached through a fallback, not after an ngspice error in the
+same `op`. A singular Newton matrix is the same kind of miss, so Channel.settle now treats it as one and
+settles for 0.2 s; the last attempt still raises. The same sample, run again by hand with the kit's
+sample-7 header, took its point after 0.2 s and gave ratio_100_50 4.236, out_100pa_pa 17.36 pA and
+ref_offset_pa 7.42 pA. Every check of the point is unchanged.
+
+The reference output misses the zero-input output
+-------------------------------------------------
+
+The own row ref_offset asks that zero-input iout less iref stay within 4 pA at every corner and over the
+ten mismatch samples. It is missed, and three attempts are recorded here. Figures come from single runs
+in the work tree (`signoff sim signoff/gamma_channel.toml channel --corner tt`, extracted band-pass, the
+rest schematic) unless said otherwise.
+
+1. Matching sizes for the I0_lp level (commit 11dcd59): I0 legs of 10/10 um, I0_lp legs, pedestal and
+   LOG_lp and EXP_out references of 4/40 um hv nmos, reference units of 7/35 um hv pmos, the squarer's
+   copy of 28/14 um and its subtracting mirror of 56/14 um. At tt: 4.72 pA at the nominal point and 1.62
+   to 22.8 pA over the ten samples (sigma 6.24 pA); slow_cold nominal 6.29 pA; fast_hot nominal 2.51 pA
+   and 0.32 to 17.7 pA over its samples. This is the design as it stands and the best figure.
+2. The squarer's exponential devices doubled in both sizes (3/30 to 6/60 um), its sinks and subtracting
+   mirror enlarged with them and the squarer's input expander at 4/40 um: the channel had no operating
+   point, because its settling transient did not settle (the squarer's nodes still moving after 0.2 s,
+   xsqa's follower drain at 0.059 V). Not taken.
+3. The squarer's hv copy (xnx and xsqa's sink) and its subtracting mirror (xna, xnb) at four times their
+   area, W and L doubled: 1.80 to 22.6 pA over the ten tt samples (sigma 6.74 pA), no better than
+   attempt 1, and the 100 pA output rose to 20.85 pA, above the 20 pA of energy_out_typ. Not taken.
+
+Attempt 3 rules out the squarer's hv devices as the main cause, which an estimate from the kit's
+mismatch parameters had suggested (sigma VT of 7 mV um over the root of the area for hv nmos). The
+operating point of the nominal tt channel (the channel bench's own deck, run again by hand with `op` and
+device currents printed) shows where the nominal 4.72 pA comes from: the LOG_lp diode carries 140.9 pA,
+within 0.6 pA of iref (141.5 pA), so the squarer's zero-input residue is small, but iout is 136.8 pA,
+2.9% lower, because the low-pass output level vlpo sits 0.97 mV above its input level vlpin. That level
+shift is one of the low-pass E cells' systematic offsets: its five cells have feedback devices and
+mirrors of four different sizes, chosen for headroom and loop margin. The sample spread points at the
+same chain: the LOG_lp, low-pass and EXP_out exponential devices are lv pmos of 0.5/50 um (25 um2),
+whose pairs have a sigma VT difference of 0.62 mV in the kit's mismatch model (2.2 mV um for lv pmos),
+about 2% of the current each, which over four pairs is about 5.5 pA at 137 pA.
+
+The next attempt, after the whole specification is built, is therefore in the I0_lp level: low-pass
+cells with one size of mirror and feedback device, or a reference taken through a replica LOG and EXP
+pair of the same kind, and exponential devices of the I0_lp level large enough for 0.5% pairs, with the
+loops, start-up and settling of the low-pass checked again. The row stays in signoff/pending.

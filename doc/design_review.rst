@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who took no part in it. Each row keeps the failing
 case that was shown, its severity, the fix that the design carries and the test or run that covers it. The
 status is the one at this landing, taken from the sign-off run named in the README. Cases C1 and C2 came from
-a second reading of the plan and the specification.
+a second reading of the plan and the specification. Cases D1 to D7 come from the review of the first cut
+(Design review, Review of the first cut), which measured each failing case on the first cut's circuits.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,68 @@ a second reading of the plan and the specification.
      - Port iref sources five I0_lp units, a matched copy of I0_lp + I_ped.
      - Own row ref_offset (zero-input iout less iref at most 4 pA) at every corner, which covers 0 C and
        50 C: 3.55 pA at tt, missed at fast_hot (7.86 pA) and slow_cold (60.3 pA), listed in signoff/pending.
+   * - D1
+     - A plain `op` of the channel falls through to ngspice's transient op and lands in a collapsed state
+       (vbpo 10 mV, ibp 7.1 nA, vdc 0.53 V, the bias core nearly off), so the noise and loop rows had no
+       figure. A `uic` transient, a `.nodeset` on every circuit node from its last point and `op` converge
+       at once at every corner.
+     - blocks noise, loop_stability
+     - Every channel bench takes its operating point that way in one ngspice session (gamma.bench,
+       Channel.settle) and refuses a point reached through gmin or source stepping or the transient op, a
+       core current not above 1 nA, a vdc more than 10 mV from the bias blocks' own, or an ibp outside 0.5
+       to 2 times I0. AC sweeps, `.noise` and the tone transients start from that point. The design note
+       that said Newton fails from a settled state is corrected (Design notes, The DC operating point falls
+       into a collapsed state).
+     - pytest test_operating (the collapsed state and each check on its own are refused, fallbacks are
+       refused, node sets and same-sample checks). Status: closed; noise and loop_stability carry figures
+       at every corner (README results table). {D1_STATUS}
+   * - D2
+     - At slow_cold the hv nmos diodes under the lv pmos outputs leave the squarer's E+ outputs 2.6 UT and
+       the E- inputs 2.2 to 3.5 UT of VSD; at fast_hot the Vx diode gives 0.7 UT, so every follower's
+       feedback device runs in triode.
+     - blocks energy_out, ratio_100_50, rejection_10hz, ref_offset
+     - Vx from a second rhigh at 5 UT (PTAT), hv pmos feedback devices whose VSG lies between Vx + 4 UT and
+       vdd - 4 UT, hv nmos diodes of W/L 2 to 10 under the lv pmos (Design notes, The flipped follower
+       needs a thick-oxide feedback device).
+     - headroom bench and the own row headroom (at least 4 UT) at every corner over 0 to 50 C and 0.65 to
+       0.8 V. Status: {D2_STATUS}
+   * - D3
+     - The I0_lp level is built from 0.5/5 um hv devices: over the ten tt samples zero-input iout spans 88
+       to 253 pA and its difference from iref reaches 183 pA; the 100 pA output spans 8.5 to 17.0 pA.
+     - blocks use of iout and iref
+     - I0 legs of 10/10 um, I0_lp legs, pedestal and reference of 4/40 um and 7/35 um units, the squarer's
+       copy and subtracting mirror of 392 and 784 um2, each sized from the kit's mismatch model with the
+       reason beside the device.
+     - the own row ref_offset over ten samples at every corner, and the spread of the 100 pA output over the
+       samples (channel bench). Status: {D3_STATUS}
+   * - D4
+     - Mismatch moves f0 by about 4 codes a sigma, and the law of 0.549 to 1.461 is centred 11 codes from
+       the fast end and 4 from the slow end: two slow_cold samples need codes 65 and 68.
+     - blocks ratio_100_50 at slow_cold
+     - A trim on a regenerated unit line of hv pmos units, (28 + code)/60 of mid-code, 0.47 to 1.52 of it
+       in steps of 1.67 % at every corner; gamma.trim holds the same law (Design notes, The trim mirrors a
+       regenerated unit line).
+     - trimlaw bench and the own rows trim_step, trim_low_end and trim_high_end at every corner; the codes
+       that the channel bench chose over all samples. Status: {D4_STATUS}
+   * - D5
+     - In fast_hot sample 9 the mean of ibp rises by 3.7 and 6.7 pA under the 50 and 100 pA tones, the
+       band-pass output rectifies and the ratio reads 6.20; other samples read 2.88 to 2.97.
+     - blocks ratio_100_50 at fast_hot
+     - The triode feedback devices of D2 were the cause; with D2 repaired the channel bench prints the
+       change of ibp's mean under each tone (ibp_shift_50pa_pa, ibp_shift_100pa_pa).
+     - ratio_100_50 over the ten fast_hot samples and the printed shifts. Status: {D5_STATUS}
+   * - D6
+     - The step-overshoot estimate of the loop deck could not separate edge feedthrough from the loop, and
+       its low-pass fixtures stopped at power-up.
+     - blocks loop_stability
+     - The loops bench cuts each follower's feedback gate at the channel's operating point and measures its
+       return ratio by double injection (Design notes, Loop gain is measured by double injection). The LOG
+       compressors carry a capacitor on the feedback gate that makes its pole dominant.
+     - loops bench and the loop_stability row at every corner, band-pass, low-pass, LOG, EXP and squarer
+       loops; pytest test_loops. Status: {D6_STATUS}
+   * - D7
+     - The tone benches run at reltol 1e-4 against the 1e-5 of the budgets, and the floor run was never
+       made.
+     - erodes every tone row
+     - make floor runs the channel and selectivity benches at tt with reltol 1e-5 and the step cut tenfold.
+     - the floor run recorded in doc/floor.rst. Status: {D7_STATUS}

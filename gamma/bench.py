@@ -18,9 +18,10 @@ UT_PER_KELVIN = 8.617e-5
 SLOPE_FACTOR = 1.22
 
 # Tone benches take a 20 us step. Newton needs about 25 iterations a point at reltol 1e-5 against 3 at
-# 1e-4, so tones run at 1e-4 and the floor run at 1e-5 with a tenth of the step.
+# 1e-4, so tones run at 1e-4 and the floor run at 1e-5 with a tenth of the step. At 1e-5 the operating
+# point from the node sets needs more than ngspice's default 100 Newton iterations, hence itl1.
 STEP = 20e-6
-OPTIONS = "reltol={reltol} vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear"
+OPTIONS = "reltol={reltol} vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear itl1=500"
 
 # Settling transients ahead of each operating point, tried in turn. They only have to bring every node
 # into Newton's reach from the capacitor levels, not to settle the low-pass, and 50 ms is enough for most
@@ -106,6 +107,9 @@ def state_capacitors(text, levels=("bandpass", "lowpass")):
         for line in body.splitlines():
             words = line.split()
             if len(words) >= 4 and words[0].lower().startswith("x") and "cap_cmim" in (word.lower() for word in words):
+                # A drawn array's dummy units have both plates on ground and hold no state
+                if words[1].lower() in ("gnd", "0"):
+                    continue
                 found.append((level, f"{instance}.{words[0].lower()}.1", words[1].lower()))
     if not found:
         raise SimulationError("no state capacitors found in the band-pass and low-pass")
@@ -211,7 +215,8 @@ class Channel:
             self._load(f"{self.name}_point.sp", self.nodesets)
             try:
                 self.operating_point()
-            except OperatingPointError as error:
+            except (OperatingPointError, SimulationError) as error:
+                # A singular matrix in Newton is a point not reached, like a fall-back to gmin stepping
                 if attempt == len(SETTLE):
                     raise
                 progress(f"{self.name}: no operating point after {length:g} s of settling ({error})")

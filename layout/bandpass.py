@@ -29,7 +29,6 @@ SIZES = {
         "unit": ("cmim", "48.2u", "48.2u"),
     },
     "ties": {
-        "ntap": ("ntap1", "1u", "1u"),
         "ptap": ("ptap1", "1u", "1u"),
     },
 }
@@ -173,6 +172,33 @@ def draw_pcells(drawing):
     for group, members in SIZES.items():
         for role, size in members.items():
             drawing.devices[f"{group}.{role}"] = made[size]
+    # Well ties: a short one, and one as tall as each feedback pmos so that none of its P+ lies 20 um from a tie
+    drawing.devices["ties.ntap"] = well_tie(drawing, "ntap_l1", 1.0)
+    for kind in ("eminus", "eplus"):
+        height = drawing.devices[f"{kind}.xp3"].y1 - drawing.devices[f"{kind}.xp3"].y0
+        drawing.devices[f"ties.ntap_{kind}"] = well_tie(drawing, f"ntap_{kind}", height)
+
+
+def well_tie(drawing, name, length):
+    """N+ well tie of 1 um by length, drawn here: the kit's ntap1 cell adds an nBuLay square that isolates
+    the well it sits in from the well of the device beside it."""
+    cell = gdstk.Cell(name)
+    width = 1.0
+    box = lambda layer, x0, y0, x1, y1: cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                                               layer=LAYERS[layer]))
+    box("activ", 0, 0, width, length)
+    box("nwell", -0.24, -0.24, width + 0.24, length + 0.24)
+    box("m1", 0.08, 0.03, width - 0.08, length - 0.03)
+    columns = int((width - 0.16 - 0.16) / 0.34) + 1
+    rows = int((length - 0.16 - 0.16) / 0.34) + 1
+    x_first = (width - (columns - 1) * 0.34 - 0.16) / 2
+    y_first = (length - (rows - 1) * 0.34 - 0.16) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x_first + column * 0.34, y_first + row * 0.34
+            box("cont", x, y, x + 0.16, y + 0.16)
+    drawing.library.add(cell)
+    return Device(cell)
 
 
 def gate_contact(drawing, placed, side):
@@ -304,10 +330,10 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     bar_y, start, stop = gate_contact(drawing, xp3, "below")
     wires.bar("d", bar_y, start, stop)
     wires.strip("s", xp3, "left")
-    ntap = drawing.place("ties.ntap", xp3.right_edge + 1.0, xp3.bottom)
+    ntap = drawing.place(f"ties.ntap_{kind}", xp3.right_edge + 1.0, xp3.bottom)
     drawing.rect("m1", xp3.strip_right - 0.16, xp3.bottom, ntap.x + 0.5, xp3.top)
     wires.strip("vdd", ntap, "right", xp3.middle)
-    drawing.rect("nwell", left - 0.31, xp3.bottom - 0.31, ntap.x + 1.24, max(xp3.top + 0.31, ntap.y + 1.24))
+    drawing.rect("nwell", left - 0.31, xp3.bottom - 0.31, ntap.x + 1.24, max(xp3.top, ntap.top) + 0.31)
 
     # Thick oxide over every hv device and its gate extensions
     drawing.rect("tgo", left - 0.6, min(device.bottom - margin for device, margin in hv),
