@@ -35,12 +35,13 @@ channel: layout
 	until [ -f $(CHANNEL_LOG) ] || ! kill -0 $$job 2>/dev/null; do sleep 1; done; \
 	tail --pid=$$job -f $(CHANNEL_LOG) 2>/dev/null; wait $$job
 
-# Numerical floor: channel and selectivity at tt with reltol and the step cut tenfold
+# Numerical floor: channel and selectivity at tt with reltol and the step cut tenfold (benches/floor.toml)
 # Both runs go ahead even when the first misses a row; the target fails if either did
+FLOOR := benches/floor.toml
 floor: layout
 	status=0; \
-	GAMMA_FLOOR=1 signoff sim $(CONFIG) channel --corner tt --samples 0 || status=1; \
-	GAMMA_FLOOR=1 signoff sim $(CONFIG) selectivity --corner tt || status=1; \
+	signoff sim $(FLOOR) channel_floor --corner tt --samples 0 || status=1; \
+	signoff sim $(FLOOR) selectivity_floor --corner tt || status=1; \
 	exit $$status
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
