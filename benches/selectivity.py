@@ -12,17 +12,22 @@ AMPLITUDE = 100e-12
 TONE_50 = 0.36
 TONE_10 = 0.50
 
+# The 10 Hz output is about a thousandth of the zero-input output: at tt it read 0.151 pA at reltol 1e-4
+# and 0.178 pA in the floor run (Design notes, The 10 Hz output needs reltol 1e-5), so the silent record
+# and the tone at 10 Hz run at the floor's reltol
+RELTOL_10 = 1e-5
+
 
 def main():
     channel, result = trimmed_channel("selectivity")
     report("trim_code", result.code)
 
     # Take the zero-input output from a silent transient, because the 10 Hz output is a thousandth of it
-    zero_50 = zero_records(channel, TONE_50)
-    zero_10 = zero_records(channel, TONE_10)
-
     # Five periods at 50 Hz, two at 10 Hz, each tone from the operating point
+    zero_50 = zero_records(channel, TONE_50)
     out_50 = settled_outputs(channel, (AMPLITUDE,), 50.0, TONE_50, 5, zero=zero_50)[AMPLITUDE]["iout"]
+    channel.tighten(RELTOL_10)
+    zero_10 = zero_records(channel, TONE_10)
     out_10 = settled_outputs(channel, (AMPLITUDE,), 10.0, TONE_10, 2, zero=zero_10)[AMPLITUDE]["iout"]
     report("out_50hz_pa", out_50 * 1e12)
     report("out_10hz_pa", out_10 * 1e12)

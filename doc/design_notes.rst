@@ -327,7 +327,7 @@ and the channel bench failed, so ratio_100_50 had no value for that sample (`sig
 signoff/gamma_channel.toml channel --corner slow_cold`, work tree). The settling loop retried a longer
 transient only after a point that Newton reached through a fallback, not after an ngspice error in the
 same `op`. A singular Newton matrix is the same kind of miss, so Channel.settle now treats it as one and
-settles for 0.2 s; the last attempt still raises. The same sample, run again by hand with the kit's
+settles for 0.2 s; the last attempt still raises. The same sample, run again on its own with the kit's
 sample-7 header, took its point after 0.2 s and gave ratio_100_50 4.236, out_100pa_pa 17.36 pA and
 ref_offset_pa 7.42 pA. Every check of the point is unchanged.
 
@@ -354,7 +354,7 @@ rest schematic) unless said otherwise.
 
 Attempt 3 rules out the squarer's hv devices as the main cause, which an estimate from the kit's
 mismatch parameters had suggested (sigma VT of 7 mV um over the root of the area for hv nmos). The
-operating point of the nominal tt channel (the channel bench's own deck, run again by hand with `op` and
+operating point of the nominal tt channel (the channel bench's own deck, run again on its own with `op` and
 device currents printed) shows where the nominal 4.72 pA comes from: the LOG_lp diode carries 140.9 pA,
 within 0.6 pA of iref (141.5 pA), so the squarer's zero-input residue is small, but iout is 136.8 pA,
 2.9% lower, because the low-pass output level vlpo sits 0.97 mV above its input level vlpin. That level
