@@ -271,11 +271,14 @@ class Channel:
                    for name in self.session.engine.vector_names(spectrum) if name.startswith("onoise")}
         return np.real(self.session.vector(f"{spectrum}.frequency")), spectra
 
-    def tighten(self, reltol):
-        """Run the next analyses at reltol (never looser than the run's own), kept on a reload."""
-        self.reltol = min(self.reltol, reltol)
-        self.session.run(f"option reltol={self.reltol:g}")
-        progress(f"{self.name}: reltol {self.reltol:g} from here on")
+    def tighten(self, reltol=None, step=None):
+        """Run the next analyses at reltol and step (never looser than the run's own)."""
+        if reltol is not None:
+            self.reltol = min(self.reltol, reltol)
+            self.session.run(f"option reltol={self.reltol:g}")
+        if step is not None:
+            self.step = min(self.step, step)
+        progress(f"{self.name}: reltol {self.reltol:g} and step {self.step:g} s from here on")
 
     def tone(self, amplitude, frequency, length, ports=("iout",)):
         """A tone from the operating point, recorded at the ports."""
