@@ -1,49 +1,81 @@
 Bench times
 ===========
 
-The times below are wall-clock times of single runs inside one whole sign-off run on this 8-core machine,
-with eight runs side by side, each ngspice on one thread, so each is close to the CPU time of its run. They
-come from the time stamps of the run folders under build/signoff/gamma_channel/spec of the sign-off run of
-the landing named in the README.
+The times below come from the clean-clone CI run of commit 4acbdcf on this 8-core machine (2026-12-23,
+started 22:03 UTC, empty HOME, `CI=true bash .ci/run`), the run named in the README. Nothing else ran on
+the machine during it. Each ngspice run uses one thread, and signoff runs eight benches side by side, so a
+run's wall time is close to its CPU time. A run's time is the span between the first and the last time
+stamp of the files in its run folder under build/signoff/gamma_channel/spec.
 
-.. list-table::
+.. list-table:: signoff run signoff/gamma_channel.toml, spec check
    :header-rows: 1
 
    * - Bench
-     - Runs in a whole sign-off
-     - Time of one run
+     - Runs
+     - Time of one run (least, median, most)
+     - Sum of runs
      - What sets it
+   * - channel
+     - 33 (three corners, the plain run and ten mismatch samples at each)
+     - 111, 147, 203 s
+     - 81.5 min
+     - trim sweeps, then a 0.1 s and two 0.36 s tone transients at the 20 us step
    * - bandpass
      - 18 (six conditions at each of three corners)
-     - 57 s at tt, 79 s where a second deck runs at other conditions
-     - 1.11 s of transient at a 50 us step for the trim, and 0.47 s more away from 27 C and 0.7 V
-   * - channel
-     - 33 (three corners, ten mismatch samples each and the plain run)
-     - 305 to 360 s
-     - 2.23 s of transient at the 20 us tone step, about 110 000 time points
+     - 37, 66, 115 s
+     - 21.5 min
+     - trim sweeps, then an AC sweep and `.noise` at the run's conditions
    * - selectivity
      - 3
-     - 352 s
-     - 2.37 s of transient at the 20 us tone step
-   * - power
-     - 3
-     - 15 s
-     - 0.35 s at a 100 us step
-   * - startup
-     - 6
-     - 2 to 5 s
-     - the bias blocks alone
+     - 249, 300, 314 s
+     - 14.4 min
+     - four transients of 0.36 and 0.5 s, the 10 Hz pair at reltol 1e-5
+   * - headroom
+     - 12 (four conditions at each corner)
+     - 49, 74, 89 s
+     - 13.5 min
+     - trim, then the operating point at each condition
    * - thd
      - 3
-     - about 60 s
-     - 0.3 s at the 20 us step
+     - 76, 92, 122 s
+     - 4.8 min
+     - trim, then one tone transient of the test port
    * - loops
      - 3
-     - several minutes
-     - 12 ms at a 2 us step, four fixtures
+     - 19, 19, 56 s
+     - 1.6 min
+     - two AC sweeps for each of the 20 follower loops
+   * - power
+     - 3
+     - 8, 8, 41 s
+     - 0.9 min
+     - the operating point at mid-code, before trim
+   * - startup
+     - 6
+     - 2, 3, 4 s
+     - 0.3 min
+     - the bias blocks alone, two supply ramps
+   * - trimlaw
+     - 3
+     - 1, 6, 6 s
+     - 0.2 min
+     - 64 operating points of the bias blocks alone
 
-The whole sign-off run took 1883 s of wall time in the work tree and 1618 s in the clean-clone CI run of
-this landing (the spec check, after 6 s of pytest), about 27 to 31 minutes, at the 30-minute aim
-on eight cores. On two cores it would take about four times as long. The channel bench is the biggest cost, at about 33 runs of 5 to 6 minutes. Each of its tone
-transients holds about 0.36 s at the 20 us step, which is within the 75 s of CPU that the budget of the Gamma channel architecture (Budgets) allows for one
-tone transient, but the trim segments ahead of the tones take as long again.
+.. list-table:: Whole CI run
+   :header-rows: 1
+
+   * - Part
+     - Wall time
+   * - pip install and tools check, pytest (215 tests, 5 s), band-pass layout
+     - under 1 min
+   * - signoff run signoff/bandpass.toml: DRC 9 s, LVS 2 s, extraction 2 s, spec 46 s, faults 55 s
+     - about 2 min
+   * - signoff run signoff/gamma_channel.toml: spec 1058 s, faults 259 s
+     - about 22 min
+   * - whole `.ci/run`
+     - 1448 s (24.1 min)
+
+The channel bench is the biggest cost: 81.5 of the 138 CPU minutes of the spec check, because it runs at
+every corner with ten mismatch samples each. The faults check of gamma_channel, which plants the startup
+fault in a copy of the project, took 259 s. The whole run is within the 30 minutes on 8 cores of the
+budget. On two cores the 138 CPU minutes of the spec check alone would take about 70 minutes.

@@ -37,10 +37,11 @@ The fix has three parts (commits a6b50a1 and 11dcd59):
   ss, 0 C, 0.65 V.
 
 The headroom bench prints the smallest VDS over UT of every saturated device of the signal path and the
-bias lines at the operating point. Single runs of it in the work tree (`signoff sim
-signoff/gamma_channel.toml headroom --corner C`, schematic channel) gave 4.92 UT at slow_cold (0 C,
-0.65 V; 4.92 to 5.21 over the four conditions) and 4.77 UT at fast_hot (0 C, 0.65 V; 4.77 to 4.86).
-The final figures are in the README's results table.
+bias lines at the operating point, and the device that sets it. In the clean-clone CI run named in the
+README (schematic channel) it gave 4.91 to 5.05 UT at tt, 4.92 to 5.21 UT at slow_cold (smallest at 0 C
+and 0.65 V, the sink xn1 of the low-pass cell xlp.xfw) and 4.77 to 4.86 UT at fast_hot (smallest at 0 C
+and 0.65 V, the feedback device xp3 of the squarer's LOG compressor xsq.xlsq), over 0 and 50 C and 0.65
+and 0.8 V at each corner.
 
 The DC operating point falls into a collapsed state
 ---------------------------------------------------
@@ -98,14 +99,27 @@ The zero-input output of the operating point and the mean of a silent tone trans
 50 Hz outputs but 2.6% of the 0.16 pA output at 10 Hz. The selectivity bench therefore subtracts the mean
 of a silent transient of the same length and tolerances, and the channel bench keeps the point's value.
 
-Newton needs 25 iterations a point at reltol 1e-5
--------------------------------------------------
+The floor's cost is the step, not reltol
+----------------------------------------
 
-With reltol 1e-5, vntol 1e-7 and abstol 1e-17 A the whole channel needs about 25 Newton iterations a time
-point against 3.3 at reltol 1e-4, which makes a tone bench ten times slower (a 50 ms transient at tt, 37.7 s
-against 3.3 s). The tone benches therefore run at reltol 1e-4, which departs from the numerical-floor rule of the Gamma channel architecture (Budgets),
-reltol 1e-5. The floor run (make floor, reltol 1e-5 and a 2 us step) is what must show that the
-figures do not move, and it has not been run yet.
+An earlier version of this note said that the whole channel needs about 25 Newton iterations a time
+point at reltol 1e-5 against 3.3 at 1e-4, and the tone benches were set to reltol 1e-4 on that ground,
+against the numerical-floor budget of the Gamma channel architecture (Budgets). On the circuits of this
+landing that no longer holds: in one ngspice session on the settled channel at tt, a 50 ms silent record
+took 5087 Newton iterations at reltol 1e-5, about two a time point, no more than at 1e-4 (Numerical floor,
+in doc/). The floor run (`make floor`) is ten times slower than the sign-off's benches because of its
+tenfold shorter step: 1066 s for the channel against 108 s (`make channel`).
+
+The floor run also needed more than ngspice's default 100 Newton iterations for the operating point from
+the node sets at reltol 1e-5: at code 27 of the trim it fell through to gmin stepping, which the channel
+refuses, after every settling length. The options now set itl1 = 500, and the same run then took its
+point at once (gamma.bench, OPTIONS).
+
+The floor run moved every channel figure by less than a tenth of its tolerance, so the channel bench
+keeps reltol 1e-4. It moved the rejection by 1.44 dB, more than a tenth of its margin, and the move lies
+in the 10 Hz output: reltol 1e-5 alone moves that output by less than 1 fA, a 5 us step by 1% and a 2 us
+step by 14%. The selectivity bench runs its 10 Hz pair at reltol 1e-5, and the step floor of the 10 Hz
+output stays open (signoff/pending, floor_selectivity).
 
 Small gates on the low-pass nodes latch the low-pass
 ----------------------------------------------------
@@ -131,7 +145,7 @@ core diode xpa, turns it around in a pair of 30/30 um hv nmos, and feeds it into
 and 1 units switched by trim5 to trim0. The trimmed current is therefore (28 + code)/60 of its mid-code
 value at every corner, and gamma.trim holds that law as 0.528 + 0.01886 code times the core current.
 
-.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, clean sign-off run of this landing)
+.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, the clean-clone CI run named in the README)
    :header-rows: 1
 
    * - Corner
@@ -161,28 +175,33 @@ value at every corner, and gamma.trim holds that law as 0.528 + 0.01886 code tim
 
 The span is 0.47 to 1.52 of mid-code, 3.25:1, against the 2.4:1 that the first cut needed over its corners
 and samples (Design review, Review of the first cut, D4). The mid-code current is 1.13 times the core
-current. The codes that the trim chose in the clean sign-off run of this landing (schematic) are listed
-below. Samples that the channel bench could not finish are left out (see the last paragraph of this note).
+current. The codes that the trim chose in the clean-clone CI run named in the README (extracted
+band-pass, the rest schematic) are listed below, for all ten samples of each corner.
 
 .. list-table:: Trim codes
    :header-rows: 1
 
    * - Corner
      - Bandpass bench
-     - Channel bench, mismatch samples
+     - Channel bench, mismatch samples 1 to 10
      - Codes to spare
    * - tt
      - 26
-     - 22, 21, 28, 24, 28 (samples 1, 3, 4, 5, 8)
-     - 21 low, 35 high
+     - 17, 25, 27, 27, 26, 20, 20, 28, 29, 27
+     - 17 low, 34 high
    * - slow_cold
-     - 47
-     - 41, 41, 50, 44, 42, 50, 46 (samples 1, 3, 4, 5, 6, 8, 10)
-     - 13 high
+     - 48
+     - 34, 46, 48, 48, 47, 38, 39, 51, 52, 48
+     - 34 low, 11 high
    * - fast_hot
      - 8
-     - 5, 9, 9 (samples 1, 8, 9)
-     - 5 low
+     - 2, 7, 8, 9, 8, 4, 4, 10, 10, 9
+     - 2 low, 53 high
+
+Every sample trims inside the range, but fast_hot sample 1 needs code 2, two codes from the end, while 11
+codes are left at slow_cold. The codes used run from 2 to 52 around a middle of 27, five codes below
+mid-code 32; moving the law by five codes would leave seven low and six high. That change is not
+made yet.
 
 Two earlier forms failed:
 
@@ -206,7 +225,12 @@ stops the channel bench at some mismatch samples: the bias-alone operating point
 from the zero guess, lands in the transient operating point at tt samples 2, 7, 9 and 10 and slow_cold
 samples 2, 7 and 9. Over all 64 codes of the bias blocks alone at tt, these seeds fall through 74 times
 with this trim and 32 times (seed 9 only) with the first-cut trim. Node sets, 2000 Newton iterations, a
-smaller turnaround, a 1:1 copy and narrower units did not remove it, and it is still open.
+smaller turnaround, a 1:1 copy and narrower units did not remove it. The channel benches therefore no
+longer take the bias state from an operating point: gamma.bench reads vdc, vdc_lp and I0 of the bias
+blocks alone 30 ms after a power-up transient (bias_state), and in the clean-clone CI run named in the
+README every mismatch sample of every corner finished. The trimlaw bench keeps its guesses and its
+2000 iterations; at some codes its operating point still goes through gmin stepping, which it accepts
+because it checks the core current at every code.
 
 The start-up bench runs at an abstol of 1 fA
 --------------------------------------------
@@ -216,7 +240,7 @@ time step of the start-up transient fell below 1 ps there, so a dead core ran pa
 instead of printing core_dead. The start-up bench takes the core current from the diode xpa and runs at
 an abstol of 1e-15 A. Together the two changes move the start-up times by at most 0.07 ms.
 
-.. list-table:: Start-up time, core current within 10% of its final value (startup bench, schematic, clean sign-off run of this landing)
+.. list-table:: Start-up time, core current within 10% of its final value (startup bench, schematic, the clean-clone CI run named in the README)
    :header-rows: 1
 
    * - Corner
@@ -262,34 +286,47 @@ Two ngspice traps shaped the probe:
   to an abstol of 1e-17 A, so the probed channel had no operating point. The resistor has no branch
   current.
 
-.. list-table:: Smallest phase margin over the 20 follower loops at mid-code (loops bench, schematic, clean sign-off run of this landing)
+The first run of the bench, on the first cut's followers (lv pmos feedback devices of 0.3/10 um, no
+compensation), gave a smallest phase margin of 9.2 deg at tt (xdut.xsq.xsqc at 25.7 kHz), 10.5 deg at
+slow_cold and 26.9 deg at fast_hot, and every follower missed the 45 deg of the specification's
+stability row. The band-pass, LOG and EXP loops crossed near 35 kHz with 20 to 25 deg, the low-pass
+loops near 5 to 11 kHz and the squarer loops near 22 kHz. The follower had its dominant pole at the
+drain node d, which carried only the small feedback gate and the wire, and its second pole at the
+shared source s, which carries the gate capacitance of both 40 um2 exponential devices, so the two poles
+sat within a factor of about two.
+
+The fix (commit 11dcd59) makes the pole at d dominant. The hv pmos feedback devices that the headroom
+needed (24/6 um at I0, 32/8 and 64/16 um in the squarer) put 144 to 1024 um2 of gate on d, and each LOG
+compressor carries a cap_cmim from d to ground (20/20 um, 40/40 um in the squarer's), because its diode
+node also drives the gates of the next stage. The loops bench then gave, in the clean-clone CI run
+named in the README (schematic channel, since the bench probes the schematic's instance names):
+
+.. list-table:: Smallest phase margin over the 20 follower loops at mid-code (loops bench, schematic)
    :header-rows: 1
 
    * - Corner
      - Phase margin (deg)
      - Loop that sets it
-     - Crossover (kHz)
+     - Crossover (Hz)
+     - Next smallest
    * - tt
-     - 9.2
-     - xdut.xsq.xsqc (eplus)
-     - 25.7
+     - 59.6
+     - xdut.xlp.xdmp (eminus)
+     - 1749
+     - xdut.xlp.xfw 60.2, xdut.xloglp 62.7
    * - slow_cold
-     - 10.5
-     - xdut.xsq.xsqc (eplus)
-     - 19.8
+     - 60.7
+     - xdut.xlp.xdmp (eminus)
+     - 1333
+     - xdut.xlp.xfw 60.7, xdut.xlp.xref 63.3
    * - fast_hot
-     - 26.9
-     - xdut.xsq.xlsq (log_compressor)
-     - 30.6
+     - 58.2
+     - xdut.xlp.xdmp (eminus)
+     - 2439
+     - xdut.xsq.xlsq 58.7, xdut.xlp.xfw 59.5
 
-Every follower misses the 45 deg of the specification's stability row. At tt the band-pass, LOG and EXP
-loops cross near 35 kHz with 20 to 25 deg, the low-pass loops near 5 to 11 kHz with 20 to 38 deg, and the
-squarer loops near 22 kHz with 9 to 26 deg. The follower has its dominant pole at the drain node d, which
-carries only the feedback gate and the wire, and its second pole at the shared source s, which carries the
-gate capacitance of both 40 um2 exponential devices, so the two poles sit within a factor of about two.
-In a copy of the cells with 250 fF of cap_cmim from d to gnd, the band-pass, LOG, EXP and low-pass loops
-reach 61 to 88 deg and LOG_lp 42 deg at tt, while the squarer loops stay at 13 to 25 deg with a notch in
-the return ratio near 3 kHz, where the four cells on vsq interact.
+The band-pass loops now cross at 3.7 to 7.5 kHz with 71.9 to 74.2 deg, and the low-pass cells, which
+carry the smallest feedback devices (3/21 to 6/5 um at I0_lp), set the margin at every corner.
 
 The kit's well tie isolated the wells of the drawn band-pass
 ------------------------------------------------------------

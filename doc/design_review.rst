@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who took no part in it. Each row keeps the failing
 case that was shown, its severity, the fix that the design carries and the test or run that covers it. The
-status is the one at this landing, taken from the sign-off run named in the README. Cases C1 and C2 came from
+status is the one at this landing, taken from the clean-clone CI run named in the README. Cases C1 and C2 came from
 a second reading of the plan and the specification. Cases D1 to D7 come from the review of the first cut
 (Design review, Review of the first cut), which measured each failing case on the first cut's circuits.
 
@@ -20,18 +20,19 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - Corners move rhigh by 25% and cap_cmim by 10%, so untrimmed f0 spans 0.73 to 1.46 of typical. A
        5-bit trim of 30% leaves the slow corner 5.5% low.
      - blocks f0_trimmed
-     - 6-bit trim, (0.55 + 0.0145 code) of nominal, one extra pin (trim5). The trim block gives 0.549,
-       0.782, 1.013, 1.246 and 1.461 at codes 0, 16, 32, 48 and 63 (bias_tt deck at tt).
-     - f0_trimmed at every corner, with the code printed by the bandpass bench: 49.82, 49.96 and 49.89 Hz
-       at codes 33, 59 and 11 (tt, slow_cold, fast_hot, schematic). Two slow_cold mismatch samples need codes
-       65 and 68, beyond the range (signoff/pending).
+     - 6-bit trim, one extra pin (trim5). Since D4 the law is (28 + code)/60 of mid-code, 0.467 to 1.516
+       of it in steps of 1.667% at every corner.
+     - f0_trimmed at every corner, with the code printed by the bandpass bench: 49.68, 50.31 and 49.64 Hz
+       at codes 26, 48 and 8 (tt, slow_cold, fast_hot, extracted band-pass); every mismatch sample trims
+       inside the range (D4). Status: closed.
    * - R2
      - The squarer subtracts terms of several hundred pA, so a mismatch offset below -I0_lp cuts LOG_lp off.
      - blocks ratio_100_50
      - I_ped of four I0_lp units (111 pA) at the LOG_lp input, squarer pmos of 90 um2 and its subtracting
        mirror of 200 um2.
      - ratio_100_50 over 10 samples at each corner. The channel bench prints ref_offset_pa, the zero-input
-       output less the reference copy, for each sample as the squarer offset estimate.
+       output less the reference copy, for each sample as the squarer offset estimate. Status: ratio_100_50
+       met over all 30 samples (4.085 to 4.338); ref_offset open (C2, D3).
    * - R3
      - Default tolerances converge log-domain nodes to 0.3 mV, which is 1% of a current, and step control
        never acts on the large capacitors.
@@ -39,75 +40,78 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - Tone benches run at reltol 1e-5, vntol 1e-7, abstol 1e-17 A, gmin 1e-15 S and a 20 us maximum step.
        A settled output of zero or less raises.
      - make floor (channel and selectivity at tt with reltol and the step cut tenfold), pytest
-       test_measure zero and negative cases. The tone benches run at reltol 1e-4, because 1e-5 costs ten
-       times the Newton iterations (doc/design_notes.rst). The floor run is not recorded yet
-       (signoff/pending).
+       test_measure zero and negative cases. The tone benches run at reltol 1e-4 and the 10 Hz pair of the
+       selectivity bench at 1e-5; the floor run is recorded in doc/floor.rst (D7). Status: open in part,
+       the step floor of the 10 Hz output (signoff/pending, floor_selectivity).
    * - R4
      - A Q of 2 peak is 0.007 dB down 1% away, so a grid-point estimate errs by half the spacing.
      - blocks f0_trimmed
      - f0 from a least-squares biquad fit over the whole complex sweep, checked against the phase zero.
        The returned code is checked by one more sweep and moved by at most one step.
      - pytest test_trim (f0 between grid points on both sides, factor of 2, inverted sign, codes out of
-       range, garbled sweeps).
+       range, garbled sweeps). Status: closed.
    * - R5
      - A failed analysis leaves the previous plot in place, a cut-short transient keeps a partial plot, and a
        failed measure keeps its old value.
      - false passes
      - Every analysis of a command bench goes through one check of error lines, a new plot, a scale that
        reaches its end and finite values. Decks stop on a short record or a dead core.
-     - pytest test_session (stale plot, cut-short plot, error line, NaN).
+     - pytest test_session (stale plot, cut-short plot, error line, NaN). Status: closed.
    * - R6
      - A start-up figure taken against the final current of the same run passes a core stuck at zero.
      - false passes
      - start_ms is printed only for a final core current above 1 nA. The power, thd and command benches
        check the core current too.
-     - startup deck at both ramps: 0.27 to 10.9 ms over the three corners. The planted fault that disables
-       the start-up device is not written yet (signoff/pending).
+     - startup deck at both ramps: 0.069 to 9.48 ms over the three corners. The planted fault
+       tests/faults/startup_inject_on_nb.patch, which drains the injection device into nb, fails the
+       startup row under signoff's faults check. Status: closed.
    * - R7
      - With I_sq equal to I0 the typical output sits at the 20 pA edge of energy_out_typ.
      - blocks energy_out_typ
      - I_sq is its own sink of 1.07 I0, from n = 1.22 of the lv pmos 2/20 in the gm/ID table.
-     - energy_out_typ at tt: 15.63 pA, met on the schematic. energy_out misses at slow_cold (4.50 pA).
+     - energy_out_typ at tt: 17.78 pA; energy_out 15.69 to 17.78 pA over the corners. Status: closed.
    * - R8
      - Twenty devices of 1 um2 give 1.4 pA of flicker noise.
      - erodes noise
      - Every lv pmos that carries I0 in the band-pass path is 2/20 um (40 um2), the hv nmos sinks 5/5 um.
-     - noise at every corner.
+     - noise at every corner: 1.10, 1.16 and 1.10 pA at tt, slow_cold and fast_hot, at most 1.41 pA
+       over all conditions (doc/noise.rst). Status: closed.
    * - R9
      - About 120 tone transients at 20 us take about 160 CPU minutes.
      - erodes CI time
      - Zero-input records are 0.1 s and tones 0.36 s. The bench times are recorded in doc/bench_times.rst.
-       The whole sign-off run took about 31 minutes on 8 cores.
+       The whole CI run took 24.1 minutes on 8 cores, the channel bench being the biggest cost.
      - CI log bench times.
    * - R10
      - A 10 log10 reading of the rejection cannot reach 30 dB with a Q of 2.
      - minor
      - rejection_db is 20 log10 of the ratio of settled outputs.
-     - pytest test_measure pins 0.0107 to 39.4 dB and shows a 10 log10 variant missing it.
+     - pytest test_measure pins 0.0107 to 39.4 dB and shows a 10 log10 variant missing it. Status: closed.
    * - R11
      - No bench produced the zero-input output before trim.
      - minor
      - The power bench runs at mid-code and prints zero_out_pretrim_pa.
-     - power deck.
+     - power bench. Status: closed.
    * - R12
      - The 5/10 lv nmos load sits below the 0.15 V that the port table claimed.
      - minor
      - The load is kept. The kit's lv nmos is near depletion, so the diode sits within a few tens of mV of
        ground, and the output expander keeps its drain headroom there.
-     - every channel bench carries that load.
+     - every channel bench carries that load. Status: closed.
    * - C1
      - A fabricated channel cannot be trimmed, because no port carries the band-pass response.
      - blocks production trim
      - A second EXP copy of the band-pass current drives the test port ibp. The trim procedure reads only
        ibp, through the same 5/10 lv nmos load as iout.
-     - bandpass, channel and selectivity benches trim from ibp.
+     - bandpass, channel and selectivity benches trim from ibp. Status: closed.
    * - C2
      - The zero-input output follows I0 over temperature by more than the full signal, and the next stage
        has no reference to subtract.
      - blocks use of iout by a comparator
      - Port iref sources five I0_lp units, a matched copy of I0_lp + I_ped.
-     - Own row ref_offset (zero-input iout less iref at most 4 pA) at every corner, which covers 0 C and
-       50 C: 3.55 pA at tt, missed at fast_hot (7.86 pA) and slow_cold (60.3 pA), listed in signoff/pending.
+     - Own row ref_offset (zero-input iout less iref at most 4 pA) at every corner and over the ten samples
+       of each: 4.72, 6.29 and 2.51 pA at the nominal tt, slow_cold and fast_hot points and up to 24.6 pA
+       over the samples. Status: open, listed in signoff/pending (D3).
    * - D1
      - A plain `op` of the channel falls through to ngspice's transient op and lands in a collapsed state
        (vbpo 10 mV, ibp 7.1 nA, vdc 0.53 V, the bias core nearly off), so the noise and loop rows had no
@@ -122,7 +126,7 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        into a collapsed state).
      - pytest test_operating (the collapsed state and each check on its own are refused, fallbacks are
        refused, node sets and same-sample checks). Status: closed; noise and loop_stability carry figures
-       at every corner (README results table). {D1_STATUS}
+       at every corner (README results table).
    * - D2
      - At slow_cold the hv nmos diodes under the lv pmos outputs leave the squarer's E+ outputs 2.6 UT and
        the E- inputs 2.2 to 3.5 UT of VSD; at fast_hot the Vx diode gives 0.7 UT, so every follower's
@@ -132,7 +136,8 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        vdd - 4 UT, hv nmos diodes of W/L 2 to 10 under the lv pmos (Design notes, The flipped follower
        needs a thick-oxide feedback device).
      - headroom bench and the own row headroom (at least 4 UT) at every corner over 0 to 50 C and 0.65 to
-       0.8 V. Status: {D2_STATUS}
+       0.8 V. Status: closed; 4.77 UT at the least, at fast_hot, 0 C and 0.65 V (xsq.xlsq.xp3), and 4.91 to
+       5.21 UT elsewhere.
    * - D3
      - The I0_lp level is built from 0.5/5 um hv devices: over the ten tt samples zero-input iout spans 88
        to 253 pA and its difference from iref reaches 183 pA; the 100 pA output spans 8.5 to 17.0 pA.
@@ -141,7 +146,10 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        copy and subtracting mirror of 392 and 784 um2, each sized from the kit's mismatch model with the
        reason beside the device.
      - the own row ref_offset over ten samples at every corner, and the spread of the 100 pA output over the
-       samples (channel bench). Status: {D3_STATUS}
+       samples (channel bench). Status: open. Zero-input iout now spans 107.9 to 168.2 pA over the 30
+       samples and the 100 pA output 11.4 to 21.5 pA, but ref_offset reaches 22.8 pA at tt, 24.6 pA at
+       slow_cold and 17.7 pA at fast_hot against its 4 pA; missed after three recorded attempts and
+       listed in signoff/pending (Design notes, The reference output misses the zero-input output).
    * - D4
      - Mismatch moves f0 by about 4 codes a sigma, and the law of 0.549 to 1.461 is centred 11 codes from
        the fast end and 4 from the slow end: two slow_cold samples need codes 65 and 68.
@@ -150,14 +158,18 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        in steps of 1.67 % at every corner; gamma.trim holds the same law (Design notes, The trim mirrors a
        regenerated unit line).
      - trimlaw bench and the own rows trim_step, trim_low_end and trim_high_end at every corner; the codes
-       that the channel bench chose over all samples. Status: {D4_STATUS}
+       that the channel bench chose over all samples. Status: closed; step 1.667%, ends 0.467 and 1.516 at
+       every corner, and the 30 samples trim at codes 2 to 52 (fast_hot sample 1 at code 2, two codes
+       from the end).
    * - D5
      - In fast_hot sample 9 the mean of ibp rises by 3.7 and 6.7 pA under the 50 and 100 pA tones, the
        band-pass output rectifies and the ratio reads 6.20; other samples read 2.88 to 2.97.
      - blocks ratio_100_50 at fast_hot
      - The triode feedback devices of D2 were the cause; with D2 repaired the channel bench prints the
        change of ibp's mean under each tone (ibp_shift_50pa_pa, ibp_shift_100pa_pa).
-     - ratio_100_50 over the ten fast_hot samples and the printed shifts. Status: {D5_STATUS}
+     - ratio_100_50 over the ten fast_hot samples and the printed shifts. Status: closed; at fast_hot
+       the ratio reads 4.085 to 4.215 over the samples and the mean of ibp moves by -0.04 to -0.09 pA and
+       -0.17 to -0.36 pA under the 50 and 100 pA tones; over all 30 samples the ratio is 4.085 to 4.338.
    * - D6
      - The step-overshoot estimate of the loop deck could not separate edge feedthrough from the loop, and
        its low-pass fixtures stopped at power-up.
@@ -166,10 +178,15 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        return ratio by double injection (Design notes, Loop gain is measured by double injection). The LOG
        compressors carry a capacitor on the feedback gate that makes its pole dominant.
      - loops bench and the loop_stability row at every corner, band-pass, low-pass, LOG, EXP and squarer
-       loops; pytest test_loops. Status: {D6_STATUS}
+       loops; pytest test_loops. Status: closed; 59.6, 60.7 and 58.2 deg at tt, slow_cold and fast_hot,
+       set by the low-pass cell xlp.xdmp each time.
    * - D7
      - The tone benches run at reltol 1e-4 against the 1e-5 of the budgets, and the floor run was never
        made.
      - erodes every tone row
      - make floor runs the channel and selectivity benches at tt with reltol 1e-5 and the step cut tenfold.
-     - the floor run recorded in doc/floor.rst. Status: {D7_STATUS}
+     - the floor run recorded in doc/floor.rst. Status: open in part. The channel's figures move by less
+       than a tenth of their tolerance and the channel keeps reltol 1e-4. The rejection moves by 1.44 dB
+       at the floor, more than a tenth of its margin; the selectivity bench runs its 10 Hz pair at
+       reltol 1e-5, and the move, which comes from the step, is listed in signoff/pending
+       (floor_selectivity). The rejection is 39.94 dB at the floor, above its 30 dB.

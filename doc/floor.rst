@@ -1,0 +1,166 @@
+Numerical floor
+===============
+
+The tone benches run at reltol 1e-4 with a maximum step of 20 us (gamma.bench, OPTIONS and STEP), where
+the numerical-floor budget of the Gamma channel architecture (Budgets) sets reltol at most 1e-5;
+since commit 555e148 the selectivity bench runs its 10 Hz pair at 1e-5. The departure stands only where
+the floor run moves no figure by more than a tenth of its tolerance (Design review, Review of the first
+cut, D7). The floor run is `make floor`: the channel and selectivity benches at tt with reltol 1e-5 and
+a 2 us step (benches/floor.toml, GAMMA_FLOOR=1), nominal devices, extracted band-pass, the rest
+schematic.
+
+Tolerance here is the half-width of a two-sided band of the specification (f0_trimmed 1.5 Hz,
+energy_out_typ 3.35 pA, ratio_100_50 0.6) and the limit of the own row ref_offset (4 pA, a band of
+-4 to 4 pA). The rejection row has a lower limit only, so its tolerance is taken as its margin in the
+sign-off run, 41.38 dB less 30 dB, and a tenth of it is 1.14 dB. Figures without a row (f0 before trim,
+the zero-input output, the 50 pA output, the shifts of ibp) are listed for comparison only.
+
+Both floor runs were made on commit b6a2e50, in a clone in a run folder outside the project, on one
+ngspice thread each, side by side: the channel in 1066 s and the selectivity bench in 2215 s. The
+sign-off figures are those of the tt nominal runs of the clean-clone CI run named in the README.
+
+.. list-table:: Floor run against the sign-off run at tt (nominal, extracted band-pass)
+   :header-rows: 1
+
+   * - Figure
+     - Sign-off run
+     - Floor run
+     - Change
+     - A tenth of the tolerance
+     - Within
+   * - f0_trimmed_hz (f0_trimmed)
+     - 49.6811
+     - 49.681
+     - -0.0001
+     - 0.15
+     - yes
+   * - out_100pa_pa (energy_out_typ)
+     - 17.7756
+     - 17.748
+     - -0.028
+     - 0.335
+     - yes
+   * - ratio_100_50 (ratio_100_50)
+     - 4.1874
+     - 4.174
+     - -0.013
+     - 0.06
+     - yes
+   * - ref_offset_pa (ref_offset)
+     - 4.7234
+     - 4.722
+     - -0.001
+     - 0.4
+     - yes
+   * - rejection_10hz_db (rejection_10hz)
+     - 41.380
+     - 39.941
+     - -1.439
+     - 1.14
+     - no
+   * - out_50hz_pa (selectivity)
+     - 17.7087
+     - 17.704
+     - -0.005
+     - no row
+     -
+   * - out_10hz_pa (selectivity)
+     - 0.15108
+     - 0.17824
+     - +0.02716
+     - no row
+     -
+   * - trim_code
+     - 26
+     - 26
+     - 0
+     - no row
+     -
+   * - f0_mid_hz
+     - 55.0953
+     - 55.095
+     - 0
+     - no row
+     -
+   * - zero_out_pa
+     - 136.771
+     - 136.77
+     - 0
+     - no row
+     -
+   * - iref_pa
+     - 141.495
+     - 141.49
+     - -0.005
+     - no row
+     -
+   * - out_50pa_pa
+     - 4.2450
+     - 4.2519
+     - +0.0069
+     - no row
+     -
+   * - ibp_shift_50pa_pa
+     - -0.0647
+     - -0.1032
+     - -0.0385
+     - no row
+     -
+   * - ibp_shift_100pa_pa
+     - -0.3008
+     - -0.3389
+     - -0.0381
+     - no row
+     -
+
+The channel's figures all stay within a tenth of their tolerance, so the channel bench keeps reltol 1e-4
+and the 20 us step. The rejection does not: it reads 1.44 dB lower at the floor. The 50 Hz output moves by
+0.03%, so the move is all in the 10 Hz output, 0.151 pA against 0.178 pA, which is a thousandth of the
+zero-input output of 137 pA. Single runs of the selectivity bench at tt, each with only the settings of the 10 Hz pair (its silent
+record and its tone) changed, show where the move comes from. The runs at 5 us and 2 us were copies of
+the work tree that became commit 4acbdcf, with the step of that pair changed:
+
+.. list-table:: 10 Hz output at tt against the settings of the 10 Hz pair (`signoff sim signoff/gamma_channel.toml selectivity --corner tt`)
+   :header-rows: 1
+
+   * - Reltol of the 10 Hz pair
+     - Step of the 10 Hz pair
+     - out_10hz_pa
+     - rejection_10hz_db
+     - Run time
+   * - 1e-4
+     - 20 us
+     - 0.15071
+     - 41.40
+     - single run on the work tree before commit a6179db
+   * - 1e-5
+     - 20 us
+     - 0.15108
+     - 41.38
+     - 261 s (commit 555e148; the CI run of 4acbdcf gave the same)
+   * - 1e-5
+     - 5 us
+     - 0.15242
+     - 41.30
+     - 579 s
+   * - 1e-4
+     - 2 us
+     - 0.17279
+     - 40.21
+     - 1208 s
+   * - 1e-5 (and the whole run)
+     - 2 us (and the whole run)
+     - 0.17824
+     - 39.94
+     - 2215 s (floor run)
+
+Reltol 1e-5 alone moves the 10 Hz output by 0.4 fA, and at the 20 us step it costs no more Newton
+iterations: in one ngspice session on the settled channel at tt, a 50 ms silent record at 1e-5 (after
+`option reltol=1e-5`) took 5087 Newton iterations, and the same record at 1e-4 took at most 5038, the count
+of rusage totiter that also holds the operating point before it (2500 time points, about two iterations
+each). The selectivity bench therefore
+runs its 10 Hz pair at reltol 1e-5. The step is what moves the figure, and not smoothly: a fourfold cut to
+5 us moves it by 1%, a tenfold cut to 2 us by 14%. No run at 1 us or below was made, so it is not known
+whether 0.178 pA is converged. A 2 us step on the 10 Hz pair would add about 18 minutes to each
+selectivity run, three runs in each CI run. The rejection stays above its 30 dB limit by 9.9 dB at the
+floor, and the open item floor_selectivity in signoff/pending holds the move until the step is settled.

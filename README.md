@@ -28,29 +28,57 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 
 ## Results
 
-The table is the spec/table.md of a whole `signoff run signoff/gamma_channel.toml` on this machine, on the
-circuits of this landing before the loops deck was changed to print no margin from an invalid step response.
-Every figure comes from the schematic (transistor netlists with estimated wire loads). No layout is drawn
-yet and no figure comes from the model. The verdict of that run was SIGNOFF FAIL, and every failing row now
-stands in signoff/pending, so the same run ends in SIGNOFF OPEN.
+The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 4acbdcf
+(2026-12-23, started 22:03 UTC, `CI=true bash .ci/run` with an empty HOME, 24.1 minutes on 8 cores). That
+run ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml: the
+two rows that fail, model_agreement (no model yet) and ref_offset, stand in signoff/pending. No figure comes
+from the model.
+
+Where the figures come from:
+
+- From the extracted band-pass core, with every other block from its schematic: f0_trimmed,
+  f0_fixed_code, q, noise (bandpass bench), ratio_100_50, energy_out_typ, energy_out and ref_offset
+  (channel bench), rejection_10hz (selectivity bench), power and thd. signoff's status column says "on
+  the schematic" for these rows because the other blocks have no layout.
+- From the schematic alone: loop_stability (loops bench) and headroom, whose benches probe the
+  schematic's instance names inside the band-pass.
+- From the bias blocks alone (schematic): startup and the three trim rows (trimlaw bench).
+- q_drawn (signoff/bandpass.toml): the drawn band-pass alone, from its extracted netlist.
+
+The channel, signoff/gamma_channel.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.82 | Hz | tt temp=27 vdd=0.7 | 49.82 | 49.962 | met on the schematic |
-| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 44.828 | Hz | slow_cold temp=0 vdd=0.65 | 44.828 | 53.561 | missed on the schematic |
-| band-pass Q | at least 1.7, at most 2.3 | 2.0798 |  | fast_hot | 2.0677 | 2.0798 | met on the schematic |
-| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 |  |  |  |  |  | not measured |
-| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 |  | dB |  |  |  | not measured |
-| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 |  | pA |  |  |  | not measured |
-| supply power at 0.7 V and 27 C | at most 30 | 16.06 | nW | fast_hot temp=27 vdd=0.7 | 9.9002 | 16.06 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 15.633 | pA | tt | 15.633 | 15.633 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 4.4997 | pA | slow_cold | 4.4997 | 15.633 | missed on the schematic |
-| smallest phase margin over the channel's local feedback loops | at least 45 | -44.434 | deg | slow_cold | -44.434 | -24.054 | missed on the schematic |
-| bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 10.877 | ms | slow_cold ramp_time=0.01 | 0.26525 | 10.877 | met on the schematic |
+| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.641 | Hz | fast_hot temp=27 vdd=0.7 | 49.641 | 50.307 | met on the schematic |
+| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 46.031 | Hz | fast_hot temp=0 vdd=0.65 | 46.031 | 53.891 | met on the schematic |
+| band-pass Q | at least 1.7, at most 2.3 | 2.1062 |  | fast_hot | 2.092 | 2.1062 | met on the schematic |
+| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 4.338 |  | slow_cold sample 10 | 4.0847 | 4.338 | met on the schematic |
+| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 38.562 | dB | slow_cold | 38.562 | 41.38 | met on the schematic |
+| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 1.1613 | pA | slow_cold | 1.0975 | 1.1613 | met on the schematic |
+| supply power at 0.7 V and 27 C | at most 30 | 21.879 | nW | fast_hot temp=27 vdd=0.7 | 12.851 | 21.879 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 17.776 | pA | tt | 17.776 | 17.776 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 15.692 | pA | fast_hot | 15.692 | 17.776 | met on the schematic |
+| smallest phase margin over the channel's local feedback loops | at least 45 | 58.244 | deg | fast_hot | 58.244 | 60.669 | met on the schematic |
+| bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 9.484 | ms | slow_cold ramp_time=0.01 | 0.069341 | 9.484 | met on the schematic |
 | model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 |  | % |  |  |  | not measured |
-| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.93962 | % | tt | 0.55996 | 0.93962 | met on the schematic (stretch) |
+| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.93116 | % | fast_hot | 0.77311 | 0.93116 | met on the schematic (stretch) |
 | 100 pA peak against integrated input noise (model) | at least 40 |  | dB |  |  |  | not measured (stretch) |
-| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 60.265 | pA | slow_cold | 3.5522 | 60.265 | missed on the schematic |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 22.795 | pA | tt sample 9 | 1.6154 | 22.795 | missed on the schematic |
+| smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.7711 | UT | fast_hot temp=0 vdd=0.65 | 4.7711 | 5.214 | met on the schematic |
+| largest trim step as a percent of the mid-code trimmed current | at most 2 | 1.6675 | % | fast_hot | 1.6671 | 1.6675 | met on the schematic |
+| code 0 trimmed current over the mid-code current | at most 0.7 | 0.46725 |  | slow_cold | 0.46699 | 0.46725 | met on the schematic |
+| code 63 trimmed current over the mid-code current | at least 1.3 | 1.5162 |  | slow_cold | 1.5162 | 1.5164 | met on the schematic |
+
+The drawn band-pass, signoff/bandpass.toml (DRC clean, LVS matched with 47 devices and 7 ports, and the
+planted layout fault caught):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.1352 |  | fast_hot | 2.096 | 2.1352 | met |
+
+The numerical floor of the tone benches is recorded in doc/floor.rst, the noise contributors in
+doc/noise.rst, the start-up, loop and headroom figures by corner in doc/design_notes.rst, and the times
+of every bench in doc/bench_times.rst.
 
 ## Commands
 
@@ -62,7 +90,8 @@ channel, and `signoff/bandpass.toml`, the drawn band-pass):
 
 The main job, the nominal channel at tt on 100 pA and 50 pA, 50 Hz tones, shows each stage as it runs
 (operating points, trim sweeps, tones) and prints the trim code, f0 before and after trim, the zero-input
-output and the settled outputs, in about 2 minutes on one core. It draws the band-pass first and
+output and the settled outputs, in 108 s on one core (a single `make channel` run on the work tree)
+and 137 s inside the CI run above. It draws the band-pass first and
 simulates it from its extraction. Like every `signoff sim`, it exits non-zero while a row that it judges
 is missed, which today is ref_offset:
 
