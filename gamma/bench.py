@@ -17,9 +17,9 @@ TRIM_VDD = 0.7
 UT_PER_KELVIN = 8.617e-5
 SLOPE_FACTOR = 1.22
 
-# Tone benches take a 20 us step. Newton needs about 25 iterations a point at reltol 1e-5 against 3 at
-# 1e-4, so tones run at 1e-4 and the floor run at 1e-5 with a tenth of the step. At 1e-5 the operating
-# point from the node sets needs more than ngspice's default 100 Newton iterations, hence itl1.
+# Tone benches take a 20 us step at reltol 1e-4; the floor run (make floor) at 1e-5 and a tenth of the step
+# moved no channel figure by more than a tenth of its tolerance (Numerical floor, in doc/). At 1e-5 the
+# operating point from the node sets needs more than ngspice's default 100 Newton iterations, hence itl1.
 STEP = 20e-6
 OPTIONS = "reltol={reltol} vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear itl1=500"
 
