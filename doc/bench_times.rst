@@ -2,7 +2,7 @@ Bench times
 ===========
 
 The times below come from the clean-clone CI run of commit 4acbdcf on this 8-core machine (2026-12-23,
-started 22:03 UTC, empty HOME, `CI=true bash .ci/run`), the run named in the README. Nothing else ran on
+started 22:03 UTC, empty HOME, `CI=true bash .ci/run`). Nothing else ran on
 the machine during it. Each ngspice run uses one thread, and signoff runs eight benches side by side, so a
 run's wall time is close to its CPU time. A run's time is the span between the first and the last time
 stamp of the files in its run folder under build/signoff/gamma_channel/spec.
@@ -79,3 +79,8 @@ The channel bench is the biggest cost: 81.5 of the 138 CPU minutes of the spec c
 every corner with ten mismatch samples each. The faults check of gamma_channel, which plants the startup
 fault in a copy of the project, took 259 s. The whole run is within the 30 minutes on 8 cores of the
 budget. On two cores the 138 CPU minutes of the spec check alone would take about 70 minutes.
+
+The clean-clone CI run of commit 2850a2b (started 22:39 UTC, the run whose tables the README shows), with
+the same benches and the same figures, took 1237 s (20.6 min): spec 912 s and faults 219 s in
+gamma_channel, spec 37 s and faults 50 s in bandpass. Its channel runs took 105 to 168 s, 71.9 minutes
+in sum, so the time of one run varies by about a sixth between two runs of the same work.

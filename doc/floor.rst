@@ -17,7 +17,8 @@ the zero-input output, the 50 pA output, the shifts of ibp) are listed for compa
 
 Both floor runs were made on commit b6a2e50, in a clone in a run folder outside the project, on one
 ngspice thread each, side by side: the channel in 1066 s and the selectivity bench in 2215 s. The
-sign-off figures are those of the tt nominal runs of the clean-clone CI run named in the README.
+sign-off figures are those of the tt nominal runs of the clean-clone CI runs of commits 4acbdcf and
+2850a2b, which gave the same figures.
 
 .. list-table:: Floor run against the sign-off run at tt (nominal, extracted band-pass)
    :header-rows: 1

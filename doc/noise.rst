@@ -8,9 +8,9 @@ the thermal noise of the rhigh resistors or the PSP flicker noise is silent, and
 the integrated output noise of every noise generator, device by device, to noise_contributors.csv in its
 run folder.
 
-The figures below come from the clean-clone CI run of commit 4acbdcf (2026-12-23, 22:03 UTC, the run
-named in the README): the band-pass is its extracted layout and every other block its schematic. The
-specification asks for at most 1.5 pA rms.
+The figures below come from the clean-clone CI run of commit 4acbdcf (2026-12-23, 22:03 UTC); the CI
+run of commit 2850a2b, named in the README, gave the same. The band-pass is its extracted layout and
+every other block its schematic. The specification asks for at most 1.5 pA rms.
 
 .. list-table:: Input-referred noise over 1 to 100 Hz and the biggest contributors (share of output noise power)
    :header-rows: 1

@@ -28,11 +28,12 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 
 ## Results
 
-The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 4acbdcf
-(2026-12-23, started 22:03 UTC, `CI=true bash .ci/run` with an empty HOME, 24.1 minutes on 8 cores). That
-run ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml: the
-two rows that fail, model_agreement (no model yet) and ref_offset, stand in signoff/pending. No figure comes
-from the model.
+The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 2850a2b
+(2026-12-23, started 22:39 UTC, `CI=true bash .ci/run` with an empty HOME, 1237 s on 8 cores). That run
+ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml: the two
+rows that fail, model_agreement (no model yet) and ref_offset, stand in signoff/pending. The CI run of
+commit 4acbdcf, the one that doc/bench_times.rst, doc/noise.rst and the design notes quote, gave the same
+figures on every row; it judged ref_offset over the tt samples only. No figure comes from the model.
 
 Where the figures come from:
 
@@ -63,7 +64,7 @@ The channel, signoff/gamma_channel.toml:
 | model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 |  | % |  |  |  | not measured |
 | band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.93116 | % | fast_hot | 0.77311 | 0.93116 | met on the schematic (stretch) |
 | 100 pA peak against integrated input noise (model) | at least 40 |  | dB |  |  |  | not measured (stretch) |
-| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 22.795 | pA | tt sample 9 | 1.6154 | 22.795 | missed on the schematic |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 24.566 | pA | slow_cold sample 9 | 0.023331 | 24.566 | missed on the schematic |
 | smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.7711 | UT | fast_hot temp=0 vdd=0.65 | 4.7711 | 5.214 | met on the schematic |
 | largest trim step as a percent of the mid-code trimmed current | at most 2 | 1.6675 | % | fast_hot | 1.6671 | 1.6675 | met on the schematic |
 | code 0 trimmed current over the mid-code current | at most 0.7 | 0.46725 |  | slow_cold | 0.46699 | 0.46725 | met on the schematic |
@@ -91,7 +92,7 @@ channel, and `signoff/bandpass.toml`, the drawn band-pass):
 The main job, the nominal channel at tt on 100 pA and 50 pA, 50 Hz tones, shows each stage as it runs
 (operating points, trim sweeps, tones) and prints the trim code, f0 before and after trim, the zero-input
 output and the settled outputs, in 108 s on one core (a single `make channel` run on the work tree)
-and 137 s inside the CI run above. It draws the band-pass first and
+and 137 s inside the CI run of commit 4acbdcf. It draws the band-pass first and
 simulates it from its extraction. Like every `signoff sim`, it exits non-zero while a row that it judges
 is missed, which today is ref_offset:
 
