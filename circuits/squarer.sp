@@ -1,7 +1,7 @@
 * Translinear squarer
 .subckt squarer vdd gnd vx ix vdc vbn out
 * compress the scale current
-* I_sq = 1.07 I0 puts the mean output near 16.9 pA for a 100 pA tone at the trimmed I0 of 277 pA
+* I_sq = 1.07 I0 (its input sink 10.7 um against 10 um) puts the mean output at 17.8 pA for a 100 pA tone at the trimmed I0 of 283 pA (channel bench, tt)
 xlsq vdd gnd vsq vdc vbn log_compressor wexp=3u lexp=30u wfb=32u lfb=8u win=10.7u wcomp=40u
 
 * X squared over I_sq, the flipped follower carrying a copy of X
