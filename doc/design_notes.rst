@@ -117,9 +117,10 @@ point at once (gamma.bench, OPTIONS).
 
 The floor run moved every channel figure by less than a tenth of its tolerance, so the channel bench
 keeps reltol 1e-4. It moved the rejection by 1.44 dB, more than a tenth of its margin, and the move lies
-in the 10 Hz output: reltol 1e-5 alone moves that output by less than 1 fA, a 5 us step by 1% and a 2 us
-step by 14%. The selectivity bench runs its 10 Hz pair at reltol 1e-5, and the step floor of the 10 Hz
-output stays open (signoff/pending, floor_selectivity).
+in the 10 Hz output: reltol 1e-5 alone moves that output by less than 1 fA, a 5 us step by 1%, a 2 us
+step by 14% and a 1 us step by 7%, so it scatters with the step rather than converging. The selectivity
+bench runs its 10 Hz pair at reltol 1e-5, and the floor of the 10 Hz output stays open (signoff/pending,
+floor_selectivity).
 
 Small gates on the low-pass nodes latch the low-pass
 ----------------------------------------------------

@@ -42,7 +42,7 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - make floor (channel and selectivity at tt with reltol and the step cut tenfold), pytest
        test_measure zero and negative cases. The tone benches run at reltol 1e-4 and the 10 Hz pair of the
        selectivity bench at 1e-5; the floor run is recorded in doc/floor.rst (D7). Status: open in part,
-       the step floor of the 10 Hz output (signoff/pending, floor_selectivity).
+       the floor of the 10 Hz output (signoff/pending, floor_selectivity).
    * - R4
      - A Q of 2 peak is 0.007 dB down 1% away, so a grid-point estimate errs by half the spacing.
      - blocks f0_trimmed
@@ -188,5 +188,6 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - the floor run recorded in doc/floor.rst. Status: open in part. The channel's figures move by less
        than a tenth of their tolerance and the channel keeps reltol 1e-4. The rejection moves by 1.44 dB
        at the floor, more than a tenth of its margin; the selectivity bench runs its 10 Hz pair at
-       reltol 1e-5, and the move, which comes from the step, is listed in signoff/pending
-       (floor_selectivity). The rejection is 39.94 dB at the floor, above its 30 dB.
+       reltol 1e-5. The 10 Hz output scatters with the step (0.151 to 0.178 pA from 20 us down to 1 us)
+       instead of converging, which is listed in signoff/pending (floor_selectivity). The rejection is
+       39.94 dB at its lowest, above its 30 dB.

@@ -117,9 +117,10 @@ sign-off figures are those of the tt nominal runs of the clean-clone CI runs of 
 The channel's figures all stay within a tenth of their tolerance, so the channel bench keeps reltol 1e-4
 and the 20 us step. The rejection does not: it reads 1.44 dB lower at the floor. The 50 Hz output moves by
 0.03%, so the move is all in the 10 Hz output, 0.151 pA against 0.178 pA, which is a thousandth of the
-zero-input output of 137 pA. Single runs of the selectivity bench at tt, each with only the settings of the 10 Hz pair (its silent
-record and its tone) changed, show where the move comes from. The runs at 5 us and 2 us were copies of
-the work tree that became commit 4acbdcf, with the step of that pair changed:
+zero-input output of 137 pA. Single runs of the selectivity bench at tt, each with only the settings of
+the 10 Hz pair (its silent record and its tone) changed, show where the move comes from. The runs at
+5 us and 2 us were copies of the work tree that became commit 4acbdcf, with the step of that pair
+changed:
 
 .. list-table:: 10 Hz output at tt against the settings of the 10 Hz pair (`signoff sim signoff/gamma_channel.toml selectivity --corner tt`)
    :header-rows: 1
@@ -149,6 +150,11 @@ the work tree that became commit 4acbdcf, with the step of that pair changed:
      - 0.17279
      - 40.21
      - 1208 s
+   * - 1e-5
+     - 1 us
+     - 0.16105
+     - 40.82
+     - 2095 s (copy of commit 2850a2b, its bench limit raised to 90 minutes in the copy)
    * - 1e-5 (and the whole run)
      - 2 us (and the whole run)
      - 0.17824
@@ -159,9 +165,12 @@ Reltol 1e-5 alone moves the 10 Hz output by 0.4 fA, and at the 20 us step it cos
 iterations: in one ngspice session on the settled channel at tt, a 50 ms silent record at 1e-5 (after
 `option reltol=1e-5`) took 5087 Newton iterations, and the same record at 1e-4 took at most 5038, the count
 of rusage totiter that also holds the operating point before it (2500 time points, about two iterations
-each). The selectivity bench therefore
-runs its 10 Hz pair at reltol 1e-5. The step is what moves the figure, and not smoothly: a fourfold cut to
-5 us moves it by 1%, a tenfold cut to 2 us by 14%. No run at 1 us or below was made, so it is not known
-whether 0.178 pA is converged. A 2 us step on the 10 Hz pair would add about 18 minutes to each
-selectivity run, three runs in each CI run. The rejection stays above its 30 dB limit by 9.9 dB at the
-floor, and the open item floor_selectivity in signoff/pending holds the move until the step is settled.
+each). The selectivity bench therefore runs its 10 Hz pair at reltol 1e-5. The step is what moves the figure, and it does not converge: a
+fourfold cut to 5 us moves it by 1%, a tenfold cut to 2 us by 14%, and a twentyfold cut to 1 us by 7%.
+Between 20 us and 1 us the 10 Hz output scatters over 0.151 to 0.178 pA, a numerical spread of about
+2e-4 of the 137 pA zero-input output from which it is taken, and the rejection over 39.94 to 41.38 dB.
+A shorter step does not settle it, so the floor of the 10 Hz output is not reached by cutting the step
+alone. A measurement that does not subtract two records of 137 pA, or a tighter charge tolerance, are
+the next things to try; neither is built. The rejection stays above its 30 dB limit by 9.9 dB at the lowest
+of these figures, and the open item floor_selectivity in signoff/pending holds the spread until the
+10 Hz output has a floor.
