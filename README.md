@@ -11,7 +11,7 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
  iin ─► LOG ─► band-pass biquad ─► EXP ═► squarer ─► LOG_lp ─► low-pass biquad ─► EXP_out ─► iout
         I0     f0 50 Hz, Q 2       │      i²/I_sq    I0_lp     fc 5 Hz, Q 0.707   I0_lp
                C1 56 pF, C2 14 pF  └─► EXP ─► ibp (trim test port)     + I_ped
- bias_core (ΔV/R, 2.7 nA) ─► bias_trim (6 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
+ bias_core (ΔV/R, 2.8 nA) ─► bias_trim (6 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
 ```
 
 ## Ports
@@ -20,7 +20,7 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (0.39 V at tt) | signal current, class A down to -I0 |
+| iin | input | near vdc (0.348 V at tt and code 26, channel bench) | signal current, class A down to -I0 |
 | iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 137 pA at zero input at tt |
 | ibp | output | a 5/10 um lv nmos diode load | a copy of the band-pass current, I0 + ibp, read by the trim procedure |
 | iref | output | a 5/10 um lv nmos diode load | a copy of I0_lp + I_ped that the next stage subtracts from iout |
