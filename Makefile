@@ -5,12 +5,12 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gamma_channel.toml
 
-.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png
+.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png model records powerup plots
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# README test command: tests, the drawn band-pass, the open list, then the whole sign-off of every configuration
-check: test layout pending signoff
+# README test command: tests, the model and the drawn band-pass, the open list, then the whole sign-off of every configuration
+check: test model layout pending signoff
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -53,6 +53,28 @@ crossings: layout
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0; \
 	done; done 2>&1 | tee build/crossings.log
+
+# Verilog-A model, compiled by OpenVAF into build/model (the model bench compiles its own copy into its run folder)
+model: build/model/gamma_channel.osdi
+
+build/model/gamma_channel.osdi: model/gamma_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Long records with the model at one corner, with transistor points (benches/records.toml, doc/records.rst)
+RECORDS_CORNER ?= tt
+records: layout
+	signoff sim benches/records.toml records --corner $(RECORDS_CORNER) --samples 0
+
+# Power-up of the channel from every node at 0 V, on transistors at each corner (benches/powerup.toml)
+# Every corner runs even when an earlier one fails, and its record is kept in build/powerup, since each
+# signoff sim empties its run folder; the target fails if any corner did
+POWERUP_CORNERS := tt slow_cold fast_hot
+powerup: layout
+	status=0; for corner in $(POWERUP_CORNERS); do echo "== powerup at $$corner"; \
+	    signoff sim benches/powerup.toml powerup --corner $$corner --samples 0 || status=1; \
+	    mkdir -p build/powerup/$$corner; cp -r build/signoff/powerup.sim.powerup/spec/powerup/$$corner/. build/powerup/$$corner/; \
+	done; exit $$status
 
 # Band-pass layout from the kit's PCells, into build/gds/bandpass.gds
 layout:

@@ -329,6 +329,62 @@ named in the README (schematic channel, since the bench probes the schematic's i
 The band-pass loops now cross at 3.7 to 7.5 kHz with 71.9 to 74.2 deg, and the low-pass cells, which
 carry the smallest feedback devices (3/21 to 6/5 um at I0_lp), set the margin at every corner.
 
+The low-pass compressor rectified the squarer's ripple
+------------------------------------------------------
+
+The first run of the model bench (`signoff sim signoff/gamma_channel.toml model --corner tt`, extracted
+band-pass, the rest schematic) put the model 8.4% below the transistors: 16.30 against 17.80 pA for the
+100 pA tone. The channel's output also grew faster than the square of the amplitude (ratio_100_50 of 4.19
+at tt in the CI run of commit 5945d08). A 0.5 s run of the channel at tt with the LOG_lp diode current
+probed showed that the squarer's mean output was 16.93 pA, close to its static law, but that iout rose by
+17.80 pA, so the low-pass path passed the squarer's output with a gain of 1.05 under the tone and 0.945 at
+DC.
+
+The low-pass path alone (the model bench's energy block, fed a DC current or the same mean with a 100 Hz
+ripple at its input) showed the cause. With the ripple, its mean gain rose from 0.946 to 0.985, 1.016 and
+1.077 at ripples of 8.5, 17 and 34 pA at tt, and to 1.046 at 17 pA at slow_cold (scratch runs of the energy
+block on the work tree, a 0.5 s transient for each ripple, the mean over its last 0.1 s). The LOG_lp compressor's
+flipped follower runs on I0_lp (28 pA), and its 30/30 um compensation capacitor put its crossover near
+300 Hz. A follower that lags the 100 Hz ripple lets its shared source move with the signal, and the
+compressor's exponential then rectifies the ripple.
+
+The fix is a 22/22 um capacitor, which the loops bench ranks as follows at mid-code:
+
+.. list-table:: LOG_lp compensation against ripple gain and loop margin (work-tree runs, schematic)
+   :header-rows: 1
+
+   * - Capacitor
+     - Mean gain with a 17 pA ripple, against DC, tt
+     - Same at slow_cold
+     - xloglp phase margin (deg), tt / slow_cold / fast_hot
+   * - 30/30 um (first cut)
+     - 1.016 against 0.946
+     - 1.046 against 0.962
+     - 62.7 at tt
+   * - 22/22 um (taken)
+     - 0.970 against 0.946
+     - 0.989 against 0.962
+     - 53.0 / 55.2 / 50.6
+   * - 20/20 um
+     - 0.963 against 0.946
+     - not run
+     - 50.0 / 52.1 / 47.8
+   * - 17/17 um
+     - 0.957 against 0.947
+     - not run
+     - 45.2 at tt
+   * - 10/10 um
+     - 0.951 against 0.947
+     - not run
+     - 35.5 at tt
+
+A smaller capacitor tracks the ripple better but loses phase margin, because the follower's second pole
+sits at its shared source, which carries the gate capacitance of the 0.5/50 um exponential devices at a
+current of only I0_lp. The 22/22 um capacitor keeps 50.6 deg at fast_hot and leaves a ripple error of
+about 3% at slow_cold, which the model bench sees as part of its error (Model against transistors, in the
+datasheet). The planted fault tests/faults/lowpass_compensation_too_large.patch puts the 40/40 um
+capacitor of the squarer's compressor here, and the model bench catches it.
+
 The kit's well tie isolated the wells of the drawn band-pass
 ------------------------------------------------------------
 

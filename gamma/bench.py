@@ -123,7 +123,7 @@ class Channel:
     (vdd gnd in iout ibp iref t0 to t5) and the same instance names inside is given.
     """
 
-    def __init__(self, name, workdir=None, floor=None, levels=UPPER_LEVELS, fixture=None, filters=None):
+    def __init__(self, name, workdir=None, floor=None, levels=UPPER_LEVELS, fixture=None, filters=None, probes=()):
         self.root = pathlib.Path.cwd()
         self.workdir = pathlib.Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
         self.name = name
@@ -140,8 +140,10 @@ class Channel:
         self.top = netlist_subcircuits(fixture).popitem()[0] if fixture else "gamma_channel"
         text = netlist + "".join(path.read_text() for path in self.includes) + (fixture or "")
         self.capacitors = state_capacitors(text, filters or ("bandpass", "lowpass"))
+        self.probes = tuple(probes)
         self.session = None
         self.temp = self.vdd = self.code = None
+        self.zero_by_code = {}
         self.expected = None
         self.nodesets = []
 
@@ -174,7 +176,7 @@ class Channel:
         session.alter("vsup", f"dc={self.vdd}")
         for bit, level in enumerate(code_levels(self.code, self.vdd)):
             session.alter(f"vt{bit}", f"dc={level}")
-        session.run(f"save all {CORE_DIODE}")
+        session.run(" ".join(["save all", CORE_DIODE, *self.probes]))
         self.session = session
         return session
 
@@ -213,15 +215,17 @@ class Channel:
             # Newton from node sets on every circuit node
             self.nodesets = operating.nodeset_lines(settled)
             self._load(f"{self.name}_point.sp", self.nodesets)
+            # A bias node that moved between the transient's end and the point had not settled, so it
+            # gets a longer transient too
             try:
                 self.operating_point()
+                operating.check_same_sample(settled, self.state)
             except (OperatingPointError, SimulationError) as error:
                 # A singular matrix in Newton is a point not reached, like a fall-back to gmin stepping
                 if attempt == len(SETTLE):
                     raise
                 progress(f"{self.name}: no operating point after {length:g} s of settling ({error})")
                 continue
-            operating.check_same_sample(settled, self.state)
             break
         progress(f"{self.name}: operating point at {temp} C, {vdd} V, code {code}: ibp {self.state['ibp'] * 1e12:.1f} pA,"
                  f" iout {self.state['iout'] * 1e12:.1f} pA")
@@ -232,8 +236,10 @@ class Channel:
         self.session.analysis("op")
         operating.check_newton(self.session.log[mark:])
         plot = self.session.engine.current_plot()
+        # Leave out the device-internal nodes, whose names ngspice cannot always look up again
         self.state = {name: float(np.real(self.session.vector(name))[0])
-                      for name in self.session.engine.vector_names(plot)}
+                      for name in self.session.engine.vector_names(plot)
+                      if "#" not in name or name.endswith("#branch")}
         self.state["core"] = abs(self.state.get(CORE_DIODE, float("nan")))
         for port in PORTS:
             self.state[port] = float(np.real(self.session.vector(f"i(vm{port})"))[0])
@@ -264,9 +270,14 @@ class Channel:
 
     def noise(self, output="v(ibp)", start=1.0, stop=100.0, per_decade=40):
         """Output noise density of a node over the band, with every noise generator's own density."""
+        # Take the spectrum that this analysis made, since earlier noise plots stay in ngspice
+        before = set(self.session.engine.plots())
         self.session.analysis(f"noise {output} isig dec {per_decade} {start} {stop} 1")
-        spectrum = next(name for name in self.session.engine.plots() if name.startswith("noise")
-                        and "onoise_spectrum" in self.session.engine.vector_names(name))
+        made = [name for name in self.session.engine.plots() if name not in before
+                and "onoise_spectrum" in self.session.engine.vector_names(name)]
+        if len(made) != 1:
+            raise SimulationError(f"the noise analysis made {len(made)} spectra")
+        spectrum = made[0]
         spectra = {name: np.real(self.session.vector(f"{spectrum}.{name}"))
                    for name in self.session.engine.vector_names(spectrum) if name.startswith("onoise")}
         return np.real(self.session.vector(f"{spectrum}.frequency")), spectra
@@ -305,6 +316,7 @@ def trim_channel(channel):
     def measure_code(code):
         if code != channel.code:
             channel.set_code(code)
+        channel.zero_by_code[code] = channel.state["iout"]
         progress(f"{channel.name}: trim sweep {sweeps['count']} at code {code}")
         freq, response = channel.ac()
 

@@ -75,3 +75,19 @@ def _check_positive(**values):
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"{name} = {value!r} is not a positive settled output")
+
+
+def band_entry(time, current, target, band):
+    """Time at which the current last entered the band around target, interpolated, or None if outside."""
+    time, current = check_record(time, current, MeasurementError)
+    if not (math.isfinite(target) and target > 0 and 0 < band < 1):
+        raise MeasurementError(f"band {band!r} around {target!r} is not a band")
+    outside = np.abs(current - target) > band * abs(target)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    last = int(np.flatnonzero(outside)[-1])
+    edge = target * (1 + band if current[last] > target else 1 - band)
+    fraction = (edge - current[last]) / (current[last + 1] - current[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))

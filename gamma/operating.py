@@ -7,8 +7,9 @@ import math
 # collapsed state, so any of them voids the point
 FALLBACKS = ("gmin stepping", "source stepping", "transient op")
 
-# Bias nodes that settle within microseconds, so a transient end and an operating point of one
-# mismatch sample agree on them to well under a millivolt
+# Bias nodes, which settle early in the settling transient, so that its end and an operating point of one
+# mismatch sample agree on them to well under a millivolt. vdc_lp at fast_hot once moved 2.5 mV after 50 ms,
+# and the channel then settles for longer.
 BIAS_NODES = ("xdut.vbn", "xdut.vbpc", "xdut.vdc", "xdut.vdc_lp")
 SAME_SAMPLE_V = 1e-3
 

@@ -140,3 +140,35 @@ def test_mean_over_periods_keeps_the_sign():
     time = np.linspace(0.0, 0.2, 4001)
     values = -2e-12 + 1e-12 * np.sin(2 * np.pi * 50 * time)
     assert measure.mean_over_periods(time, values, 50.0, 5) == pytest.approx(-2e-12, rel=1e-6)
+
+
+def test_band_entry_from_below_and_above():
+    # A ramp from 0 to 2 crosses 0.95 at 0.475; a fall from 3 to 1 crosses 1.05 at 0.975
+    print("band entry of a rising and a falling record")
+    time = np.linspace(0.0, 1.0, 101)
+    rising = np.minimum(2 * time, 1.0)
+    assert measure.band_entry(time, rising, 1.0, 0.05) == pytest.approx(0.475)
+    falling = np.maximum(3 - 2 * time, 1.0)
+    assert measure.band_entry(time, falling, 1.0, 0.05) == pytest.approx(0.975)
+
+
+def test_band_entry_takes_the_last_entry():
+    time = np.linspace(0.0, 1.0, 11)
+    current = np.array([0, 1, 1, 1, 2, 2, 1, 1, 1, 1, 1], dtype=float)
+    assert measure.band_entry(time, current, 1.0, 0.05) == pytest.approx(0.5 + 0.1 * 0.95)
+
+
+def test_band_entry_outside_at_the_end_is_none():
+    time = np.linspace(0.0, 1.0, 11)
+    assert measure.band_entry(time, np.full(11, 2.0), 1.0, 0.05) is None
+    assert measure.band_entry(time, np.ones(11), 1.0, 0.05) == 0.0
+
+
+def test_band_entry_refuses_garbled_input():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_entry(time[::-1], np.ones(11), 1.0, 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_entry(time, np.ones(11), 0.0, 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_entry(time, np.ones(11), 1.0, 1.5)
