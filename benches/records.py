@@ -21,7 +21,7 @@ PERIODS = 5
 # The low-pass settles in well under 0.5 s, so each tone lasts 1 s, or 0.5 s and five of its periods if longer
 SETTLE = 1.0
 
-AMPLITUDES_PA = (10, 20, 30, 50, 70, 100, 150, 200, 250, 300)
+AMPLITUDES_PA = (10, 20, 30, 50, 70, 100, 120, 130, 140, 150, 200, 250, 300)
 FREQUENCIES_HZ = (5, 7, 10, 14, 20, 25, 30, 35, 40, 45, 50, 55, 60, 70, 80, 100, 140, 200)
 
 # Transistor points at the same corner, 1 s tones of the whole channel
@@ -43,6 +43,19 @@ def settled(runner, zero, amplitude, frequency):
     length = tone_length(frequency)
     record_time, records = runner.tone(amplitude * 1e-12, frequency, length)
     return (measure.mean_over_periods(record_time, records["iout"], frequency, PERIODS) - zero) * 1e12
+
+
+def settled_or_failure(runner, zero, amplitude, frequency):
+    """The settled output, or the reason that the run failed, which the record keeps.
+
+    At f0 the band-pass's second state swings twice the first, so a tone much above 140 pA drives its
+    current through zero, out of class A. The model then stops with a time step too small.
+    """
+    try:
+        return settled(runner, zero, amplitude, frequency), ""
+    except SimulationError as error:
+        progress(f"records: {amplitude} pA at {frequency} Hz failed: {error}")
+        return None, str(error).replace(",", ";")
 
 
 def burst(runner, length=BURST_RECORD):
@@ -88,7 +101,8 @@ def write_table(path, header, rows):
     with open(path, "w") as handle:
         handle.write(header + "\n")
         for row in rows:
-            handle.write(",".join("" if value is None else f"{value:.6g}" for value in row) + "\n")
+            handle.write(",".join("" if value is None else value if isinstance(value, str) else f"{value:.6g}"
+                                  for value in row) + "\n")
 
 
 def model_records(osdi, parameters, workdir, temp, vdd):
@@ -97,9 +111,9 @@ def model_records(osdi, parameters, workdir, temp, vdd):
                              extra=["istop in 0 dc 0 sin(0 0 50)"])
     zero = behaviour.operating_point()["iout"]
     progress("records: amplitude")
-    amplitude = {value: settled(behaviour, zero, value, TONE_HZ) for value in AMPLITUDES_PA}
+    amplitude = {value: settled_or_failure(behaviour, zero, value, TONE_HZ) for value in AMPLITUDES_PA}
     progress("records: frequency")
-    frequency = {value: settled(behaviour, zero, TONE_PA, value) for value in FREQUENCIES_HZ}
+    frequency = {value: settled_or_failure(behaviour, zero, TONE_PA, value) for value in FREQUENCIES_HZ}
     progress("records: burst")
     burst_record = burst(behaviour)
     return amplitude, frequency, burst_record, zero, behaviour.input_noise_rms()
@@ -125,22 +139,27 @@ def main():
     # Model records, apart from the kit's decks
     amplitude, frequency, burst_record, model_zero, model_noise = isolated(
         model_records, osdi, parameters, workdir, channel.temp, channel.vdd)
-    reference = amplitude[TONE_PA]
+    reference = amplitude[TONE_PA][0]
+    if reference is None:
+        raise measure.MeasurementError(f"the model failed on the 100 pA tone: {amplitude[TONE_PA][1]}")
 
     # Settled output against amplitude, and its departure from the square law through 100 pA
-    write_table(workdir / "records_amplitude.csv", "amplitude_pa,model_pa,square_law_pa,transistors_pa",
-                [(value, amplitude[value], reference * (value / TONE_PA) ** 2, transistor_amplitude.get(value))
-                 for value in AMPLITUDES_PA])
+    write_table(workdir / "records_amplitude.csv", "amplitude_pa,model_pa,square_law_pa,transistors_pa,model_failure",
+                [(value, *amplitude[value][:1], reference * (value / TONE_PA) ** 2, transistor_amplitude.get(value),
+                  amplitude[value][1]) for value in AMPLITUDES_PA])
     for value in AMPLITUDES_PA:
-        progress(f"records: {value} pA: model {amplitude[value]:.4g} pA, square law "
-                 f"{reference * (value / TONE_PA) ** 2:.4g} pA"
+        found, failure = amplitude[value]
+        progress(f"records: {value} pA: model " + (f"{found:.4g} pA" if found is not None else "failed")
+                 + f", square law {reference * (value / TONE_PA) ** 2:.4g} pA"
                  + (f", transistors {transistor_amplitude[value]:.4g} pA" if value in transistor_amplitude else ""))
 
     # Settled output against frequency
-    write_table(workdir / "records_frequency.csv", "frequency_hz,model_pa,transistors_pa",
-                [(value, frequency[value], transistor_frequency.get(value)) for value in FREQUENCIES_HZ])
+    write_table(workdir / "records_frequency.csv", "frequency_hz,model_pa,transistors_pa,model_failure",
+                [(value, frequency[value][0], transistor_frequency.get(value), frequency[value][1])
+                 for value in FREQUENCIES_HZ])
     for value in FREQUENCIES_HZ:
-        progress(f"records: {value} Hz: model {frequency[value]:.4g} pA"
+        found = frequency[value][0]
+        progress(f"records: {value} Hz: model " + (f"{found:.4g} pA" if found is not None else "failed")
                  + (f", transistors {transistor_frequency[value]:.4g} pA" if value in transistor_frequency else ""))
 
     # Tone burst
@@ -150,9 +169,9 @@ def main():
 
     report("out_100pa_model_pa", reference)
     report("out_100pa_transistors_pa", transistor_amplitude[TONE_PA])
-    report("error_10pa_pct", 100 * abs(amplitude[10] / (reference * 0.01) - 1))
-    report("error_300pa_pct", 100 * abs(amplitude[300] / (reference * 9) - 1))
-    report("rejection_10hz_model_db", measure.rejection_db(frequency[TONE_HZ], frequency[10]))
+    report("error_10pa_pct", 100 * abs(amplitude[10][0] / (reference * 0.01) - 1))
+    report("largest_model_pa", max(value for value in AMPLITUDES_PA if amplitude[value][0] is not None))
+    report("rejection_10hz_model_db", measure.rejection_db(frequency[TONE_HZ][0], frequency[10][0]))
     report("burst_top_pa", top * 1e12)
     report("burst_rise_ms", rise * 1e3)
     report("burst_fall_ms", fall * 1e3)
