@@ -76,6 +76,13 @@ powerup: layout
 	    mkdir -p build/powerup/$$corner; cp -r build/signoff/powerup.sim.powerup/spec/powerup/$$corner/. build/powerup/$$corner/; \
 	done; exit $$status
 
+# Datasheet plots in doc/ from a whole sign-off run and a records run, each named in the plots
+PLOT_RUN ?= build/signoff/gamma_channel
+RECORDS_RUN ?= build/signoff/records.sim.records/spec/records/tt
+plots:
+	test -n "$(PLOT_RUN_NAME)" && test -n "$(RECORDS_RUN_NAME)" || { echo "plots: name both runs (PLOT_RUN_NAME, RECORDS_RUN_NAME)"; exit 1; }
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --run-name "$(PLOT_RUN_NAME)" --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
+
 # Band-pass layout from the kit's PCells, into build/gds/bandpass.gds
 layout:
 	$(PYTHON) layout/bandpass.py

@@ -112,13 +112,7 @@ class ModelChannel:
         freq, response = self.ac(10.0, 320.0, per_decade=60)
         centre = float(freq[int(np.argmax(np.abs(response)))])
         zfreq, peak_sweep = self.ac(0.8 * centre, 1.25 * centre, points=181)
-        before = set(self.session.engine.plots())
-        self.session.analysis(f"noise v(ibpv) isig dec 40 {start} {stop}")
-        made = [name for name in self.session.engine.plots() if name not in before
-                and "onoise_spectrum" in self.session.engine.vector_names(name)]
-        if len(made) != 1:
-            raise SimulationError(f"the noise analysis made {len(made)} spectra")
-        spectrum = made[0]
+        spectrum = self.session.noise(f"noise v(ibpv) isig dec 40 {start} {stop}")
         density = np.real(self.session.vector(f"{spectrum}.onoise_spectrum"))
         noise_freq = np.real(self.session.vector(f"{spectrum}.frequency"))
         return noise.input_referred_rms(noise_freq, density, noise.peak_gain(zfreq, peak_sweep), start, stop)

@@ -270,14 +270,7 @@ class Channel:
 
     def noise(self, output="v(ibp)", start=1.0, stop=100.0, per_decade=40):
         """Output noise density of a node over the band, with every noise generator's own density."""
-        # Take the spectrum that this analysis made, since earlier noise plots stay in ngspice
-        before = set(self.session.engine.plots())
-        self.session.analysis(f"noise {output} isig dec {per_decade} {start} {stop} 1")
-        made = [name for name in self.session.engine.plots() if name not in before
-                and "onoise_spectrum" in self.session.engine.vector_names(name)]
-        if len(made) != 1:
-            raise SimulationError(f"the noise analysis made {len(made)} spectra")
-        spectrum = made[0]
+        spectrum = self.session.noise(f"noise {output} isig dec {per_decade} {start} {stop} 1")
         spectra = {name: np.real(self.session.vector(f"{spectrum}.{name}"))
                    for name in self.session.engine.vector_names(spectrum) if name.startswith("onoise")}
         return np.real(self.session.vector(f"{spectrum}.frequency")), spectra

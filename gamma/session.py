@@ -291,6 +291,16 @@ class Session:
         check_analysis(lines, previous, plot, seen, scale, stop, vectors)
         return plot
 
+    def noise(self, command):
+        """Run a .noise analysis and name the spectrum plot that it made, since earlier ones stay in ngspice."""
+        before = set(self.engine.plots())
+        self.analysis(command)
+        made = [name for name in self.engine.plots() if name not in before
+                and "onoise_spectrum" in self.engine.vector_names(name)]
+        if len(made) != 1:
+            raise SimulationError(f"the noise analysis made {len(made)} spectra")
+        return made[0]
+
     def vector(self, name):
         self._check_owner()
         values = self.engine.vector(name)

@@ -83,9 +83,9 @@ of every bench in doc/bench_times.rst.
 
 ## Commands
 
-The test command builds what is built from source (the band-pass layout), runs the tests, prints the open
-list, and runs the whole sign-off on every configuration in signoff/ (`signoff/gamma_channel.toml`, the
-channel, and `signoff/bandpass.toml`, the drawn band-pass):
+The test command builds what is built from source (the Verilog-A model and the band-pass layout), runs
+the tests, prints the open list, and runs the whole sign-off on every configuration in signoff/
+(`signoff/gamma_channel.toml`, the channel, and `signoff/bandpass.toml`, the drawn band-pass):
 
     make check
 
@@ -98,24 +98,40 @@ is missed, which today is ref_offset:
 
     make channel
 
-Other targets: `make layout` draws the band-pass into build/gds/bandpass.gds, `make layout-png` renders
-doc/layout.png from it, `make tables` regenerates the gm/ID tables in doc/, `make floor` runs the
-numerical-floor run of the channel and selectivity benches with reltol and the maximum step cut tenfold
-(doc/floor.rst), and `make crossings` runs the shortest bench of each block at the crossings of the
-specification's ranges, outside CI (doc/crossings.rst).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make model` | compiles model/gamma_channel.va with OpenVAF into build/model (the model bench compiles its own copy) |
+| `make layout` | draws the band-pass into build/gds/bandpass.gds |
+| `make layout-png` | renders doc/layout.png from it |
+| `make tables` | regenerates the gm/ID tables in doc/ |
+| `make floor` | the numerical-floor run of the channel and selectivity benches, reltol and step cut tenfold (doc/floor.rst) |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make records` | the long records with the model at one corner, with transistor points (doc/records.rst) |
+| `make powerup` | power-up from every node at 0 V on transistors at each corner (doc/datasheet.md) |
+| `make plots` | the datasheet's plots from a named whole run and a named records run |
+
+The channel has no logic, so it has no logic bench, no Icarus reset test and no OpenROAD flow, and
+signoff has no configuration of kind block for it. The comparator-and-AND decision that will use its
+output belongs to later work.
 
 ## Tools
 
 The project needs ngspice 45 with libngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with the
 packages in requirements.txt (gdstk for the layout), KLayout, Magic and Netgen for the drawn band-pass's
-DRC, extraction and LVS, and `signoff`, the machine's sign-off command, which runs every check of the
-sign-off. Later work adds OpenVAF for the Verilog-A model. `.ci/run` installs the Python packages, checks
-that the tools are present, and calls `make check`.
+DRC, extraction and LVS, OpenVAF for the Verilog-A model, and `signoff`, the machine's sign-off command,
+which runs every check of the sign-off. `.ci/run` installs the Python packages, checks that the tools are
+present, and calls `make check`.
 
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which lists every row not yet met and every part not yet built.
 
 ## Documents
+
+- doc/datasheet.md: what the IP does, its ports, conditions, every row with its worst figure, the trim,
+  power-up, the behavioural model and the main curves
+- doc/records.rst: the long records with the model, with their commands and failures
 
 - doc/design_review.rst: the review of the plan and of the first cut, with the test or run that covers
   each finding
