@@ -114,10 +114,12 @@ def trim_law(run, out, source):
 
 def amplitude(records, out, source):
     rows = read_csv(records / "records_amplitude.csv", ("amplitude_pa", "model_pa", "square_law_pa", "transistors_pa"))
-    values = {key: np.array([number(row[key]) for row in rows]) for key in rows[0]}
+    values = {key: np.array([number(row[key]) for row in rows])
+              for key in ("amplitude_pa", "model_pa", "square_law_pa", "transistors_pa")}
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(values["amplitude_pa"], values["square_law_pa"], ":", color="grey", label="square law through 100 pA")
-    axis.loglog(values["amplitude_pa"], values["model_pa"], "-o", color="black", markersize=3, label="model")
+    axis.loglog(values["amplitude_pa"], values["model_pa"], "-o", color="black", markersize=3,
+                label="model (no run above 140 pA, see doc/records.rst)")
     known = np.isfinite(values["transistors_pa"])
     axis.loglog(values["amplitude_pa"][known], values["transistors_pa"][known], "s", color="tab:red",
                 label="transistors")
@@ -131,7 +133,7 @@ def amplitude(records, out, source):
 
 def frequency(records, out, source):
     rows = read_csv(records / "records_frequency.csv", ("frequency_hz", "model_pa", "transistors_pa"))
-    values = {key: np.array([number(row[key]) for row in rows]) for key in rows[0]}
+    values = {key: np.array([number(row[key]) for row in rows]) for key in ("frequency_hz", "model_pa", "transistors_pa")}
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(values["frequency_hz"], values["model_pa"], "-o", color="black", markersize=3, label="model")
     known = np.isfinite(values["transistors_pa"])
@@ -143,6 +145,22 @@ def frequency(records, out, source):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     finish(figure, out / "energy_frequency.png", source)
+
+
+def burst(records, out, source):
+    path = records / "records_burst_model.csv"
+    rows = read_csv(path, ("time_s", "iout_a"))
+    time = np.array([number(row["time_s"]) for row in rows])
+    current = np.array([number(row["iout_a"]) for row in rows])
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.plot(time, current * 1e12, color="black", linewidth=0.6)
+    axis.axvspan(0.2, 0.7, color="tab:blue", alpha=0.08, label="100 pA, 50 Hz burst")
+    axis.set_xlabel("time (s)")
+    axis.set_ylabel("iout (pA)")
+    axis.set_title("Energy output for a tone burst (model)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper right")
+    finish(figure, out / "energy_burst.png", source)
 
 
 def main():
@@ -161,6 +179,7 @@ def main():
     records_stamp = f"doc/plots.py from {options.records_name}, records bench (model; transistors with the extracted core)"
     amplitude(options.records, options.out, records_stamp)
     frequency(options.records, options.out, records_stamp)
+    burst(options.records, options.out, f"doc/plots.py from {options.records_name}, records bench (model)")
 
 
 if __name__ == "__main__":
