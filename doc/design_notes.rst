@@ -300,9 +300,12 @@ The fix (commit 11dcd59) makes the pole at d dominant. The hv pmos feedback devi
 needed (24/6 um at I0, 32/8 and 64/16 um in the squarer) put 144 to 1024 um2 of gate on d, and each LOG
 compressor carries a cap_cmim from d to ground (20/20 um, 40/40 um in the squarer's), because its diode
 node also drives the gates of the next stage. The loops bench then gave, in the clean-clone CI run
-named in the README (schematic channel, since the bench probes the schematic's instance names):
+of commit 5945d08 (schematic channel, since the bench probes the schematic's instance names), 59.6, 60.7
+and 58.2 deg at tt, slow_cold and fast_hot, set by the low-pass cell xlp.xdmp each time. Since the LOG_lp
+compensation capacitor was cut from 30/30 to 22/22 um (The low-pass compressor rectified the squarer's
+ripple, below), the LOG_lp follower sets the margin:
 
-.. list-table:: Smallest phase margin over the 20 follower loops at mid-code (loops bench, schematic)
+.. list-table:: Smallest phase margin over the 20 follower loops at mid-code (loops bench, schematic, work-tree runs with the 22/22 um capacitor)
    :header-rows: 1
 
    * - Corner
@@ -311,23 +314,24 @@ named in the README (schematic channel, since the bench probes the schematic's i
      - Crossover (Hz)
      - Next smallest
    * - tt
-     - 59.6
-     - xdut.xlp.xdmp (eminus)
-     - 1749
-     - xdut.xlp.xfw 60.2, xdut.xloglp 62.7
+     - 53.0
+     - xdut.xloglp (log_compressor)
+     - 676
+     - xdut.xlp.xdmp 59.4, xdut.xlp.xfw 60.2
    * - slow_cold
-     - 60.7
-     - xdut.xlp.xdmp (eminus)
-     - 1333
-     - xdut.xlp.xfw 60.7, xdut.xlp.xref 63.3
+     - 55.2
+     - xdut.xloglp (log_compressor)
+     - 465
+     - xdut.xlp.xdmp 60.5, xdut.xlp.xfw 60.7
    * - fast_hot
-     - 58.2
-     - xdut.xlp.xdmp (eminus)
-     - 2439
-     - xdut.xsq.xlsq 58.7, xdut.xlp.xfw 59.5
+     - 50.6
+     - xdut.xloglp (log_compressor)
+     - 1045
+     - xdut.xlp.xdmp 58.0, xdut.xsq.xlsq 58.4
 
-The band-pass loops now cross at 3.7 to 7.5 kHz with 71.9 to 74.2 deg, and the low-pass cells, which
-carry the smallest feedback devices (3/21 to 6/5 um at I0_lp), set the margin at every corner.
+The band-pass loops cross at 3.7 to 7.5 kHz with 71.9 to 74.2 deg (CI run of commit 5945d08). After the
+LOG_lp follower, the low-pass cells, which carry the smallest feedback devices (3/21 to 6/5 um at I0_lp),
+have the least margin at every corner.
 
 The low-pass compressor rectified the squarer's ripple
 ------------------------------------------------------
@@ -378,11 +382,8 @@ The fix is a 22/22 um capacitor, which the loops bench ranks as follows at mid-c
      - not run
      - 35.5 at tt
 
-A smaller capacitor tracks the ripple better but loses phase margin, because the follower's second pole
-sits at its shared source, which carries the gate capacitance of the 0.5/50 um exponential devices at a
-current of only I0_lp. The 22/22 um capacitor keeps 50.6 deg at fast_hot and leaves a ripple error of
-about 3% at slow_cold, which the model bench sees as part of its error (Model against transistors, in the
-datasheet). The planted fault tests/faults/lowpass_compensation_too_large.patch puts the 40/40 um
+A smaller capacitor tracks the ripple better but loses phase margin, as the table shows. The 22/22 um capacitor keeps 50.6 deg at fast_hot and leaves a ripple error of
+about 3% at slow_cold, which the model bench sees as part of its error (Behavioural model, in the datasheet). The planted fault tests/faults/lowpass_compensation_too_large.patch puts the 40/40 um
 capacitor of the squarer's compressor here, and the model bench catches it.
 
 The kit's well tie isolated the wells of the drawn band-pass

@@ -32,7 +32,7 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        mirror of 200 um2.
      - ratio_100_50 over 10 samples at each corner. The channel bench prints ref_offset_pa, the zero-input
        output less the reference copy, for each sample as the squarer offset estimate. Status: ratio_100_50
-       met over all 30 samples (4.085 to 4.338); ref_offset open (C2, D3).
+       met over all 33 runs (4.028 to 4.149); ref_offset open (C2, D3).
    * - R3
      - Default tolerances converge log-domain nodes to 0.3 mV, which is 1% of a current, and step control
        never acts on the large capacitors.
@@ -69,7 +69,7 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - With I_sq equal to I0 the typical output sits at the 20 pA edge of energy_out_typ.
      - blocks energy_out_typ
      - I_sq is its own sink of 1.07 I0, from n = 1.22 of the lv pmos 2/20 in the gm/ID table.
-     - energy_out_typ at tt: 17.78 pA; energy_out 15.69 to 17.78 pA over the corners. Status: closed.
+     - energy_out_typ at tt: 16.68 pA; energy_out 14.92 to 16.68 pA over the corners. Status: closed.
    * - R8
      - Twenty devices of 1 um2 give 1.4 pA of flicker noise.
      - erodes noise
@@ -80,24 +80,27 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - About 120 tone transients at 20 us take about 160 CPU minutes.
      - erodes CI time
      - Zero-input records are 0.1 s and tones 0.36 s. The bench times are recorded in doc/bench_times.rst.
-       The whole CI run took 24.1 minutes on 8 cores, the channel bench being the biggest cost.
+       The whole CI run took 27.3 minutes on 8 cores with the model bench and its fault, the channel
+       bench being the biggest cost.
      - CI log bench times.
    * - R10
      - A 10 log10 reading of the rejection cannot reach 30 dB with a Q of 2.
      - minor
      - rejection_db is 20 log10 of the ratio of settled outputs.
-     - pytest test_measure pins 0.0107 to 39.4 dB and shows a 10 log10 variant missing it. Status: closed.
+     - pytest test_measure pins 0.0107 to 39.4 dB and shows a 10 log10 variant missing it; the datasheet
+       states the definition. Status: closed.
    * - R11
      - No bench produced the zero-input output before trim.
      - minor
-     - The power bench runs at mid-code and prints zero_out_pretrim_pa.
-     - power bench. Status: closed.
+     - The power bench runs at mid-code and prints zero_out_pretrim_pa. The model bench prints f0 and the
+       zero-input output at 27 C and 0.7 V before and after trim at every corner.
+     - power and model benches; the datasheet quotes both (Trim). Status: closed.
    * - R12
      - The 5/10 lv nmos load sits below the 0.15 V that the port table claimed.
      - minor
      - The load is kept. The kit's lv nmos is near depletion, so the diode sits within a few tens of mV of
        ground, and the output expander keeps its drain headroom there.
-     - every channel bench carries that load. Status: closed.
+     - every channel bench carries that load, and the datasheet's port table says so. Status: closed.
    * - C1
      - A fabricated channel cannot be trimmed, because no port carries the band-pass response.
      - blocks production trim
@@ -168,8 +171,8 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
      - The triode feedback devices of D2 were the cause; with D2 repaired the channel bench prints the
        change of ibp's mean under each tone (ibp_shift_50pa_pa, ibp_shift_100pa_pa).
      - ratio_100_50 over the ten fast_hot samples and the printed shifts. Status: closed; at fast_hot
-       the ratio reads 4.085 to 4.215 over the samples and the mean of ibp moves by -0.04 to -0.09 pA and
-       -0.17 to -0.36 pA under the 50 and 100 pA tones; over all 30 samples the ratio is 4.085 to 4.338.
+       the ratio reads 4.028 to 4.094 over the samples and the mean of ibp moves by -0.04 to -0.09 pA and
+       -0.19 to -0.37 pA under the 50 and 100 pA tones; over all 33 runs the ratio is 4.028 to 4.149.
    * - D6
      - The step-overshoot estimate of the loop deck could not separate edge feedthrough from the loop, and
        its low-pass fixtures stopped at power-up.
@@ -178,8 +181,9 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        return ratio by double injection (Design notes, Loop gain is measured by double injection). The LOG
        compressors carry a capacitor on the feedback gate that makes its pole dominant.
      - loops bench and the loop_stability row at every corner, band-pass, low-pass, LOG, EXP and squarer
-       loops; pytest test_loops. Status: closed; 59.6, 60.7 and 58.2 deg at tt, slow_cold and fast_hot,
-       set by the low-pass cell xlp.xdmp each time.
+       loops; pytest test_loops. Status: closed; 53.0, 55.2 and 50.6 deg at tt, slow_cold and fast_hot,
+       set by the LOG_lp follower xloglp each time since its capacitor was cut to stop it rectifying the
+       100 Hz ripple (Design notes, The low-pass compressor rectified the squarer's ripple).
    * - D7
      - The tone benches run at reltol 1e-4 against the 1e-5 of the budgets, and the floor run was never
        made.
@@ -189,5 +193,6 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        than a tenth of their tolerance and the channel keeps reltol 1e-4. The rejection moves by 1.44 dB
        at the floor, more than a tenth of its margin; the selectivity bench runs its 10 Hz pair at
        reltol 1e-5. The 10 Hz output scatters with the step (0.151 to 0.178 pA from 20 us down to 1 us)
-       instead of converging, which is listed in signoff/pending (floor_selectivity). The rejection is
-       39.94 dB at its lowest, above its 30 dB.
+       instead of converging, which is listed in signoff/pending (floor_selectivity). Those floor runs
+       were made with the 30/30 um LOG_lp capacitor and read 39.94 dB at their lowest at tt; in the CI run
+       of commit 47a381f the rejection is 37.90 dB at slow_cold and 40.83 dB at tt, above its 30 dB.

@@ -28,12 +28,12 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 
 ## Results
 
-The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 2850a2b
-(2026-12-23, started 22:39 UTC, `CI=true bash .ci/run` with an empty HOME, 1237 s on 8 cores). That run
-ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml: the two
-rows that fail, model_agreement (no model yet) and ref_offset, stand in signoff/pending. The CI run of
-commit 4acbdcf, the one that doc/bench_times.rst, doc/noise.rst and the design notes quote, gave the same
-figures on every row; it judged ref_offset over the tt samples only. No figure comes from the model.
+The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 47a381f
+(2026-12-24, started 02:05 UTC, `CI=true bash .ci/run` with an empty HOME, 1636 s on 8 cores). That run
+ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml. The one
+row that fails, ref_offset, stands in signoff/pending, and so does the stretch row dynamic_range, which
+signoff prints without failing the run. The faults check caught the two planted circuit faults of the
+channel (start-up injection, low-pass compensation) and the layout fault of the band-pass.
 
 Where the figures come from:
 
@@ -41,6 +41,8 @@ Where the figures come from:
   f0_fixed_code, q, noise (bandpass bench), ratio_100_50, energy_out_typ, energy_out and ref_offset
   (channel bench), rejection_10hz (selectivity bench), power and thd. signoff's status column says "on
   the schematic" for these rows because the other blocks have no layout.
+- From the model against those transistors: model_agreement (model bench). From the model alone:
+  dynamic_range, whose noise is fitted to the transistors' `.noise` at the same corner.
 - From the schematic alone: loop_stability (loops bench) and headroom, whose benches probe the
   schematic's instance names inside the band-pass.
 - From the bias blocks alone (schematic): startup and the three trim rows (trimlaw bench).
@@ -50,21 +52,21 @@ The channel, signoff/gamma_channel.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.641 | Hz | fast_hot temp=27 vdd=0.7 | 49.641 | 50.307 | met on the schematic |
-| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 46.031 | Hz | fast_hot temp=0 vdd=0.65 | 46.031 | 53.891 | met on the schematic |
-| band-pass Q | at least 1.7, at most 2.3 | 2.1062 |  | fast_hot | 2.092 | 2.1062 | met on the schematic |
-| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 4.338 |  | slow_cold sample 10 | 4.0847 | 4.338 | met on the schematic |
-| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 38.562 | dB | slow_cold | 38.562 | 41.38 | met on the schematic |
-| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 1.1613 | pA | slow_cold | 1.0975 | 1.1613 | met on the schematic |
+| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.643 | Hz | fast_hot temp=27 vdd=0.7 | 49.643 | 50.308 | met on the schematic |
+| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 46.032 | Hz | fast_hot temp=0 vdd=0.65 | 46.032 | 53.892 | met on the schematic |
+| band-pass Q | at least 1.7, at most 2.3 | 2.1058 |  | fast_hot | 2.0914 | 2.1058 | met on the schematic |
+| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 4.1488 |  | slow_cold sample 2 | 4.0275 | 4.1488 | met on the schematic |
+| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 37.901 | dB | slow_cold | 37.901 | 40.828 | met on the schematic |
+| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 1.1614 | pA | slow_cold | 1.0976 | 1.1614 | met on the schematic |
 | supply power at 0.7 V and 27 C | at most 30 | 21.879 | nW | fast_hot temp=27 vdd=0.7 | 12.851 | 21.879 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 17.776 | pA | tt | 17.776 | 17.776 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 15.692 | pA | fast_hot | 15.692 | 17.776 | met on the schematic |
-| smallest phase margin over the channel's local feedback loops | at least 45 | 58.244 | deg | fast_hot | 58.244 | 60.669 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 16.681 | pA | tt | 16.681 | 16.681 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 14.922 | pA | fast_hot | 14.922 | 16.681 | met on the schematic |
+| smallest phase margin over the channel's local feedback loops | at least 45 | 50.642 | deg | fast_hot | 50.642 | 55.151 | met on the schematic |
 | bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 9.484 | ms | slow_cold ramp_time=0.01 | 0.069341 | 9.484 | met on the schematic |
-| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 |  | % |  |  |  | not measured |
-| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.93116 | % | fast_hot | 0.77311 | 0.93116 | met on the schematic (stretch) |
-| 100 pA peak against integrated input noise (model) | at least 40 |  | dB |  |  |  | not measured (stretch) |
-| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 24.566 | pA | slow_cold sample 9 | 0.023331 | 24.566 | missed on the schematic |
+| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 | 4.5862 | % | slow_cold | 0.69605 | 4.5862 | met on the schematic |
+| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.90987 | % | fast_hot | 0.73646 | 0.90987 | met on the schematic (stretch) |
+| 100 pA peak against integrated input noise (model) | at least 40 | 38.761 | dB | slow_cold | 38.761 | 39.241 | missed on the schematic (stretch) |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 24.574 | pA | slow_cold sample 9 | 0.019718 | 24.574 | missed on the schematic |
 | smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.7711 | UT | fast_hot temp=0 vdd=0.65 | 4.7711 | 5.214 | met on the schematic |
 | largest trim step as a percent of the mid-code trimmed current | at most 2 | 1.6675 | % | fast_hot | 1.6671 | 1.6675 | met on the schematic |
 | code 0 trimmed current over the mid-code current | at most 0.7 | 0.46725 |  | slow_cold | 0.46699 | 0.46725 | met on the schematic |
@@ -77,9 +79,10 @@ planted layout fault caught):
 |---|---|---|---|---|---|---|---|
 | band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.1352 |  | fast_hot | 2.096 | 2.1352 | met |
 
-The numerical floor of the tone benches is recorded in doc/floor.rst, the noise contributors in
-doc/noise.rst, the start-up, loop and headroom figures by corner in doc/design_notes.rst, and the times
-of every bench in doc/bench_times.rst.
+The datasheet (doc/datasheet.md) gives the same rows with the trim, power-up and model figures. The
+numerical floor of the tone benches is recorded in doc/floor.rst, the noise contributors in
+doc/noise.rst, the start-up, loop and headroom figures by corner in doc/design_notes.rst, the long
+model records in doc/records.rst, and the times of every bench in doc/bench_times.rst.
 
 ## Commands
 
@@ -144,3 +147,6 @@ that failed stands in signoff/pending, which lists every row not yet met and eve
 - doc/gmid_table.csv, doc/gmid.png: gm/ID tables, generated by `make tables` (gamma.tables)
 - doc/layout.png: the drawn band-pass, generated by `make layout-png` (layout/render.py) from the GDS
   that layout/bandpass.py writes
+- doc/bandpass_corners.png, f0_conditions.png, trim_law.png, energy_amplitude.png, energy_frequency.png
+  and energy_burst.png: the datasheet's curves, generated by `make plots` (doc/plots.py) from the runs
+  that the datasheet names
