@@ -3,7 +3,7 @@
 olive-gamma is a gamma-band EEG energy extractor for the always-on front end of a wearable
 neuro-monitoring chip, on IHP SG13G2. It takes the output current of an electrode amplifier, selects the
 band around 50 Hz with a Q of 2, squares it and low-pass filters the square at about 5 Hz, so that its
-output current rises by the energy of the band. The whole channel draws 13 to 22 nW from 0.7 V.
+output current rises by the energy of the band. The whole channel draws 13 to 22 nW from 0.7 V at 27 C over the process corners.
 
 Every signal block works in the log domain, on lv pmos in weak inversion. A self-biased ΔVGS/R core sets
 the bias current I0, so the centre frequency depends ideally on one rhigh resistor and the capacitors. A
@@ -16,7 +16,7 @@ or the extracted layout of the band-pass core (the only block that is drawn).
 
 ```
  iin ─► LOG ─► band-pass biquad ─► EXP ═► squarer ─► LOG_lp ─► low-pass biquad ─► EXP_out ─► iout
-        I0     f0 50 Hz, Q 2       │      i²/I_sq    I0_lp     fc 5.4 Hz, Q 0.71  I0_lp
+        I0     f0 50 Hz, Q 2       │      i²/I_sq    I0_lp     fc 5.3 Hz, Q 0.71  I0_lp
                C1 56 pF, C2 14 pF  └─► EXP ─► ibp (trim test port)     + I_ped
  bias_core (ΔV/R, 2.8 nA) ─► bias_trim (6 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
 ```
@@ -41,7 +41,7 @@ no other load, so a next stage should present a diode of the same kind.
 
 | Condition | Range | Note |
 |---|---|---|
-| Supply vdd | 0.65 to 0.8 V | every row holds over this range at its corner |
+| Supply vdd | 0.65 to 0.8 V | rows with a supply range are run at both ends |
 | Temperature | 0 to 50 C | |
 | Input signal | up to 100 pA peak at 50 Hz | the band-pass's second state leaves class A above about 140 pA at f0 |
 | Source impedance | 100 GOhm with 1 pF | the electrode amplifier's output, as the benches drive it |
@@ -94,9 +94,9 @@ The trim scales I0 by (28 + code)/60 of its mid-code value, 0.467 to 1.516 of it
 
 The trim procedure (gamma.trim) reads an AC sweep of ibp over 10 to 320 Hz at mid-code, estimates f0 from
 a biquad fit of the whole complex response near its phase zero, and returns
-code = round(((0.528 + 0.01886 × 32) × 50 Hz / f0 - 0.528) / 0.01886), the same law written as
-0.528 + 0.01886 × code. It then sweeps that code and its
-neighbour towards 50 Hz and keeps the nearer. It refuses a sweep that is missing, garbled, too short,
+code = round(((0.528 + 0.01886 × 32) × 50 Hz / f0 - 0.528) / 0.01886). Its law, 0.528 + 0.01886 × code,
+is the law above scaled to its own mid-code value. It then sweeps that code and its neighbour towards
+50 Hz and keeps the nearer. It refuses a sweep that is missing, garbled, too short,
 unsorted or without a resonance inside it, and a code outside 0 to 63. Trim at 27 C and 0.7 V.
 
 | Corner | Code | f0 before trim (Hz) | f0 after trim (Hz) | Zero-input iout before trim (pA) | after trim (pA) | at the corner's own conditions (pA) |
