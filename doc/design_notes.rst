@@ -68,8 +68,10 @@ point of a 50 ms `uic` transient, `op` converges in one call at tt in 0.03 s, wi
    blocks' own, or whose ibp is not within 0.5 to 2 times I0. The transient's end and the point must agree
    on the bias nodes within 1 mV, which shows that the two loads drew the same mismatch sample.
 
-If Newton fails after 50 ms of settling, the transient is run again for 0.2 s and then 0.6 s. Two of ten
-tt mismatch samples needed the longer settling in the first channel run on this scheme.
+If Newton fails after 50 ms of settling, or the bias nodes disagree by more than 1 mV, the transient is
+run again for 0.2 s and then 0.6 s. Two of ten tt mismatch samples needed the longer settling in the
+first channel run on this scheme. At fast_hot, code 8, vdc_lp moved 2.5 mV after 50 ms in the model
+bench's first runs, and the 0.2 s transient settled it.
 
 AC sweeps, `.noise` and the tone transients all start from this point, so the trim reads AC sweeps of the
 test port and the noise row has a figure. The temperature of each analysis is set with `option temp` and

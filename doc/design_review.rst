@@ -79,7 +79,7 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
    * - R9
      - About 120 tone transients at 20 us take about 160 CPU minutes.
      - erodes CI time
-     - Zero-input records are 0.1 s and tones 0.36 s. The bench times are recorded in doc/bench_times.rst.
+     - Zero-input records are 0.1 s and tones 0.36 s, and the model bench runs one 1 s tone a corner. The bench times are recorded in doc/bench_times.rst.
        The whole CI run took 27.3 minutes on 8 cores with the model bench and its fault, the channel
        bench being the biggest cost.
      - CI log bench times.

@@ -179,6 +179,18 @@ def test_smoke_noise_finds_the_spectrum_scale(rc_session):
         rc_session.analysis("noise v(out) v1 dec 10 1 100k", 1e6)
 
 
+def test_smoke_noise_names_its_own_spectrum(rc_session):
+    # The resistor's thermal noise doubles with four times the resistance, below the RC corner
+    print("two noise analyses, each read from its own spectrum")
+    first = rc_session.noise("noise v(out) v1 dec 10 1 100k")
+    low = rc_session.vector(f"{first}.onoise_spectrum")[0].real
+    rc_session.alter("R1", "4k")
+    second = rc_session.noise("noise v(out) v1 dec 10 1 100k")
+    assert second != first
+    assert rc_session.vector(f"{second}.onoise_spectrum")[0].real == pytest.approx(2 * low, rel=1e-3)
+    assert rc_session.vector(f"{first}.onoise_spectrum")[0].real == pytest.approx(low)
+
+
 def test_smoke_falling_dc_sweep_to_zero(rc_session):
     rc_session.analysis("dc v1 1 0 -0.1", 0.0)
     assert rc_session.vector("v(out)")[-1] == pytest.approx(0.0, abs=1e-9)
