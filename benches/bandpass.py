@@ -25,11 +25,8 @@ def main():
 
     # Output noise of the test port, referred to the input by the peak transimpedance
     progress("bandpass: noise of the test port")
-    noise_freq, spectra = channel.noise("v(ibp)")
-    density = spectra["onoise_spectrum"]
-    zfreq, transimpedance = channel.ac("v(ibp)", 0.8 * estimate.f0_hz, 1.25 * estimate.f0_hz, points=181)
-    peak = noise.peak_gain(zfreq, transimpedance)
-    report("noise_in_rms_pa", noise.input_referred_rms(noise_freq, density, peak) * 1e12)
+    noise_freq, spectra, rms = channel.input_noise(estimate.f0_hz)
+    report("noise_in_rms_pa", rms * 1e12)
 
     # Check that the resistors and the PSP flicker noise make noise, and keep the largest contributors
     for pattern in ("nr1_body thermal noise", "_flicker"):

@@ -74,29 +74,6 @@ def burst(runner, length=BURST_RECORD):
     return record_time, current
 
 
-def edges(record_time, current, zero):
-    """Rise and fall times, 10 to 90 %, of the burst's output averaged over one tone period."""
-    grid = np.arange(record_time[0], record_time[-1], 1e-4)
-    values = np.interp(grid, record_time, current) - zero
-    window = int(round(1 / TONE_HZ / 1e-4))
-    smooth = np.convolve(values, np.ones(window) / window, mode="same")
-    inside = (grid > BURST_START) & (grid < BURST_STOP)
-    top = float(np.mean(smooth[inside & (grid > BURST_STOP - 0.1)]))
-    if not top > 0:
-        raise measure.MeasurementError("the burst gives no energy output")
-
-    def crossing(level, start, rising):
-        after = grid >= start
-        hits = np.flatnonzero(after & ((smooth >= level) if rising else (smooth <= level)))
-        if hits.size == 0:
-            raise measure.MeasurementError(f"the burst's output never crosses {level:.3g}")
-        return float(grid[hits[0]])
-
-    rise = crossing(0.9 * top, BURST_START, True) - crossing(0.1 * top, BURST_START, True)
-    fall = crossing(0.1 * top, BURST_STOP, False) - crossing(0.9 * top, BURST_STOP, False)
-    return top, rise, fall
-
-
 def write_table(path, header, rows):
     with open(path, "w") as handle:
         handle.write(header + "\n")
@@ -165,7 +142,7 @@ def main():
     # Tone burst
     np.savetxt(workdir / "records_burst_model.csv", np.column_stack(burst_record), delimiter=",",
                header="time_s,iout_a", comments="")
-    top, rise, fall = edges(*burst_record, model_zero)
+    top, rise, fall = measure.burst_edges(*burst_record, model_zero, BURST_START, BURST_STOP, 1 / TONE_HZ)
 
     report("out_100pa_model_pa", reference)
     report("out_100pa_transistors_pa", transistor_amplitude[TONE_PA])

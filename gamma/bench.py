@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from gamma import measure, operating, trim
+from gamma import measure, noise, operating, trim
 from gamma.operating import Expected, OperatingPointError
 from gamma.session import Session, SimulationError, write_bench
 
@@ -274,6 +274,16 @@ class Channel:
         spectra = {name: np.real(self.session.vector(f"{spectrum}.{name}"))
                    for name in self.session.engine.vector_names(spectrum) if name.startswith("onoise")}
         return np.real(self.session.vector(f"{spectrum}.frequency")), spectra
+
+    def input_noise(self, f0_hz, start=1.0, stop=100.0):
+        """Test port noise over the band, referred to the input by the peak transimpedance near f0.
+
+        Returns the noise frequencies, every generator's spectrum and the input-referred rms.
+        """
+        noise_freq, spectra = self.noise("v(ibp)", start, stop)
+        zfreq, transimpedance = self.ac("v(ibp)", 0.8 * f0_hz, 1.25 * f0_hz, points=181)
+        peak = noise.peak_gain(zfreq, transimpedance)
+        return noise_freq, spectra, noise.input_referred_rms(noise_freq, spectra["onoise_spectrum"], peak, start, stop)
 
     def tighten(self, reltol=None, step=None):
         """Run the next analyses at reltol and step (never looser than the run's own)."""

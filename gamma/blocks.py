@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from gamma import model, noise, operating, trim
+from gamma import model, operating, trim
 from gamma.bench import PORTS, Channel, bias_state, progress
 from gamma.session import Session, write_bench
 
@@ -118,13 +118,11 @@ def bandpass_figures(channel):
     progress(f"{channel.name}: band-pass sweep at {channel.temp} C and {channel.vdd} V, code {channel.code}")
     freq, response = channel.ac()
     estimate = trim.estimate_f0(*trim.sweep_window(freq, response))
-    noise_freq, spectra = channel.noise("v(ibp)")
+    noise_freq, spectra, rms = channel.input_noise(estimate.f0_hz)
     _, transimpedance = channel.ac("v(ibp)", noise_freq[0], noise_freq[-1], per_decade=40)
     if transimpedance.size != noise_freq.size:
         raise BlockError("the noise and AC sweeps have different points")
     white, flicker = model.fit_input_noise(noise_freq, spectra["onoise_spectrum"], transimpedance)
-    zfreq, peak_sweep = channel.ac("v(ibp)", 0.8 * estimate.f0_hz, 1.25 * estimate.f0_hz, points=181)
-    rms = noise.input_referred_rms(noise_freq, spectra["onoise_spectrum"], noise.peak_gain(zfreq, peak_sweep))
     return BandPass(estimate, freq, response, white, flicker, rms)
 
 

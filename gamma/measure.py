@@ -91,3 +91,31 @@ def band_entry(time, current, target, band):
     edge = target * (1 + band if current[last] > target else 1 - band)
     fraction = (edge - current[last]) / (current[last + 1] - current[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def burst_edges(time, current, zero, start, stop, period, grid_step=1e-4):
+    """Level, and 10 to 90 % rise and fall times, of a burst's output averaged over one tone period.
+
+    The level is the mean over the last 0.1 s of the burst, above the zero-input output, left short of the
+    burst's end by half a period so that the averaging window stays inside the burst.
+    """
+    time, current = check_record(time, current, MeasurementError)
+    if not (time[0] <= start < stop - 0.1 < stop < time[-1] and period > 0 and math.isfinite(zero)):
+        raise MeasurementError("the record, burst and period do not fit together")
+    grid = np.arange(time[0], time[-1], grid_step)
+    values = np.interp(grid, time, current) - zero
+    window = max(1, int(round(period / grid_step)))
+    smooth = np.convolve(values, np.ones(window) / window, mode="same")
+    top = float(np.mean(smooth[(grid > stop - 0.1) & (grid < stop - period / 2)]))
+    if not top > 0:
+        raise MeasurementError("the burst gives no output above the zero-input level")
+
+    def crossing(level, after, rising):
+        hits = np.flatnonzero((grid >= after) & ((smooth >= level) if rising else (smooth <= level)))
+        if hits.size == 0:
+            raise MeasurementError(f"the burst's output never crosses {level:.3g}")
+        return float(grid[hits[0]])
+
+    rise = crossing(0.9 * top, start, True) - crossing(0.1 * top, start, True)
+    fall = crossing(0.1 * top, stop, False) - crossing(0.9 * top, stop, False)
+    return top, rise, fall

@@ -172,3 +172,45 @@ def test_band_entry_refuses_garbled_input():
         measure.band_entry(time, np.ones(11), 0.0, 0.05)
     with pytest.raises(measure.MeasurementError):
         measure.band_entry(time, np.ones(11), 1.0, 1.5)
+
+
+def burst_record(ramp, ripple=0.0, step=1e-4):
+    # Linear rise from 0.25 s and fall from 0.75 s over `ramp` seconds, with a 100 Hz ripple while the
+    # output is up. A one-period average leaves a straight edge and the ripple exactly as they were.
+    time = np.arange(0.0, 1.4, step)
+    level = np.clip((time - 0.25) / ramp, 0, 1) - np.clip((time - 0.75) / ramp, 0, 1)
+    return time, 100.0 + level + ripple * level * np.sin(2 * np.pi * 100 * time)
+
+
+def test_burst_edges_of_straight_edges():
+    # 10 to 90 % of a straight edge is 0.8 of its length, on the way up and down
+    print("rise and fall of a burst with straight edges")
+    time, current = burst_record(0.2)
+    top, rise, fall = measure.burst_edges(time, current, 100.0, 0.2, 0.7, 0.02)
+    assert top == pytest.approx(1.0, rel=1e-6)
+    assert rise == pytest.approx(0.16, abs=2e-4)
+    assert fall == pytest.approx(0.16, abs=2e-4)
+    assert measure.burst_edges(*burst_record(0.1), 100.0, 0.2, 0.7, 0.02)[1:] == pytest.approx((0.08, 0.08), abs=2e-4)
+
+    # Unequal edges come back in their own order
+    time = np.arange(0.0, 1.4, 1e-4)
+    current = 100.0 + np.clip((time - 0.25) / 0.2, 0, 1) - np.clip((time - 0.75) / 0.1, 0, 1)
+    assert measure.burst_edges(time, current, 100.0, 0.2, 0.7, 0.02)[1:] == pytest.approx((0.16, 0.08), abs=2e-4)
+
+
+def test_burst_edges_average_the_ripple():
+    time, current = burst_record(0.2, ripple=0.3)
+    top, rise, fall = measure.burst_edges(time, current, 100.0, 0.2, 0.7, 0.02)
+    assert top == pytest.approx(1.0, rel=1e-3)
+    assert rise == pytest.approx(0.16, abs=1e-3)
+    assert fall == pytest.approx(0.16, abs=1e-3)
+
+
+def test_burst_edges_refuse_no_output_and_a_garbled_record():
+    time, current = burst_record(0.2)
+    with pytest.raises(measure.MeasurementError, match="no output"):
+        measure.burst_edges(time, 200.0 - current, 100.0, 0.2, 0.7, 0.02)
+    with pytest.raises(measure.MeasurementError):
+        measure.burst_edges(time[::-1], current, 100.0, 0.2, 0.7, 0.02)
+    with pytest.raises(measure.MeasurementError, match="fit together"):
+        measure.burst_edges(time, current, 100.0, 0.2, 1.5, 0.02)
