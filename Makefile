@@ -1,22 +1,34 @@
 # olive-gamma build and sign-off
 
-PYTHON ?= python3
+# Own virtual environment under build/, first on PATH, so that signoff's bench commands run its python3 too
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gamma_channel.toml
 
-.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png model records powerup plots
+.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png model records powerup plots venv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # README test command: tests, the model and the drawn band-pass, the open list, then the whole sign-off of every configuration
 check: test model layout pending signoff
 
-test:
+# Build the virtual environment from the system's python3 and the pinned packages
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration runs even when an earlier one fails; the target fails if any did
-signoff:
+signoff: venv
 	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -24,7 +36,7 @@ pending:
 	@cat signoff/pending
 
 # gm/ID tables, committed in doc/
-tables:
+tables: venv
 	$(PYTHON) -m gamma.tables doc
 
 # Main job: the nominal channel at tt, its progress shown as it runs
@@ -79,12 +91,12 @@ powerup: layout
 # Datasheet plots in doc/ from a whole sign-off run and a records run, each named in the plots
 PLOT_RUN ?= build/signoff/gamma_channel
 RECORDS_RUN ?= build/signoff/records.sim.records/spec/records/tt
-plots:
+plots: venv
 	test -n "$(PLOT_RUN_NAME)" && test -n "$(RECORDS_RUN_NAME)" || { echo "plots: name both runs (PLOT_RUN_NAME, RECORDS_RUN_NAME)"; exit 1; }
 	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --run-name "$(PLOT_RUN_NAME)" --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
 
 # Band-pass layout from the kit's PCells, into build/gds/bandpass.gds
-layout:
+layout: venv
 	$(PYTHON) layout/bandpass.py
 
 # Picture of the drawn band-pass in doc/
