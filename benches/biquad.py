@@ -20,8 +20,8 @@ PORT_NETS = {"vdd": "vdd", "gnd": "gnd", "vin": "in", "v1": "vbpo", "vdc": "vdc"
 # The fixture keeps the channel's instance names, so the testbench finds the same nodes in it
 FIXTURE = """.subckt biquad_fixture vdd gnd in iout ibp iref t0 t1 t2 t3 t4 t5
 xcore vdd gnd vbpc vx bias_core
-xtrim vdd gnd vbpc t0 t1 t2 t3 t4 t5 itrim bias_trim
-xmir vdd gnd itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xtrim vdd gnd vbpc t0 t1 t2 t3 t4 t5 vbn bias_trim
+xmir vdd gnd vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 xlog vdd gnd in vdc vbn log_compressor
 {bandpass}
 xexpt vdd gnd vbpo vdc vbn ibp exp_expander

@@ -20,8 +20,8 @@ rsup vsup vdd 100
 
 * Load vbpc with the full bias chain at code 32
 xcore vdd 0 vbpc vx bias_core
-xtrim vdd 0 vbpc 0 0 0 0 0 vdd itrim bias_trim
-xmir vdd 0 itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xtrim vdd 0 vbpc 0 0 0 0 0 vdd vbn bias_trim
+xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 .control
 set num_threads=1

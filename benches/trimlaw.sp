@@ -25,14 +25,14 @@ vt5 t5 0 dc 0
 * Bias chain with an ammeter on the trimmed current
 xcore vdd 0 vbpc vx bias_core
 xtrim vdd 0 vbpc t0 t1 t2 t3 t4 t5 itrim bias_trim
-vmtrim itrim itrim_m dc 0
-xmir vdd 0 itrim_m vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+vmtrim itrim vbn dc 0
+xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * Guide Newton to the running core
 * From the zero guess Newton falls through to a transient op that ends off any solution, so every
 * node of the chain gets a guess near the running state at any corner.
 .nodeset v(vbpc)={vdd - 0.3} v(xcore.nb)=0.35 v(xcore.r)={vdd - 0.05} v(xcore.nst)=0 v(vx)={vdd - 0.13}
-.nodeset v(xtrim.nd)=0.4 v(xtrim.vu)={vdd - 0.3} v(itrim)=0.4 v(itrim_m)=0.4
+.nodeset v(xtrim.nd)=0.4 v(xtrim.vu)={vdd - 0.3} v(itrim)=0.4 v(vbn)=0.4
 
 .control
 set num_threads=1

@@ -1,12 +1,8 @@
 * Bias mirrors
 
-.subckt bias_mirrors vdd gnd itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp
+.subckt bias_mirrors vdd gnd vbn vx vbp vbn_lp vbp_lp vdc vdc_lp
 
-* Join the trim input to the NMOS gate line
-* The two pins are one net. A 1 ohm resistor joins them because a subcircuit cannot list one node under two port names.
-rjoin itrim vbn 1
-
-* Divide the trim current by 10 into the I0 line
+* Divide the trim current, which enters at vbn, by 10 into the I0 line
 * Every I0 leg is this 10/10 um unit. At 100 um2 its sigma VT is 0.7 mV, 2% of I0, half that of the 5/5 um unit.
 xdn1 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1         ; I0 unit, ten in parallel give the 10:1
 xdn2 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1

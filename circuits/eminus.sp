@@ -10,4 +10,9 @@ xp2 m vm s s sg13_lv_pmos w={wexp} l={lexp}    ; matched to xp1
 xn2 m m gnd gnd sg13_hv_nmos w={wmir} l={lmir}     ; wide so its VGS leaves xp2 saturated at 0.65 V
 xn3 out m gnd gnd sg13_hv_nmos w={wmir} l={lmir}   ; matched to xn2
 
+* wire estimates
+* A drawn instance gets its wires from extraction, so LVS reads a copy without these lines (layout/bandpass.py).
+cw_s s gnd 5f
+cw_d d gnd 5f
+cw_m m gnd 5f
 .ends eminus

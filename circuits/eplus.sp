@@ -8,4 +8,8 @@ xn1 d vbn gnd gnd sg13_hv_nmos w={wsink} l={lsink}   ; I0 sink, thick oxide beca
 * output device shares source and well with xp1
 xp2 out vm s s sg13_lv_pmos w={wexp} l={lexp}  ; matched to xp1
 
+* wire estimates
+* A drawn instance gets its wires from extraction, so LVS reads a copy without these lines (layout/bandpass.py).
+cw_s s gnd 5f
+cw_d d gnd 5f
 .ends eplus

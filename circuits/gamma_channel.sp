@@ -2,8 +2,8 @@
 .subckt gamma_channel vdd gnd iin iout ibp iref trim0 trim1 trim2 trim3 trim4 trim5
 * bias
 xcore vdd gnd vbpc vx bias_core
-xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 itrim bias_trim
-xmir vdd gnd itrim vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
+xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 vbn bias_trim
+xmir vdd gnd vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * band selection
 xlog vdd gnd iin vdc vbn log_compressor

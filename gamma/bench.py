@@ -67,8 +67,8 @@ def bias_state(workdir, temp, vdd, code, includes=()):
         "* trim pins tied to the rails, so they follow the supply ramp",
         "xtrim vdd 0 vbpc " + " ".join("vdd" if level else "0" for level in code_levels(code, vdd)) + " itrim bias_trim",
         "* ammeter on the trimmed current, ten I0 units",
-        "vmtrim itrim itrim_m dc 0",
-        "xmir vdd 0 itrim_m vx vbn vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors",
+        "vmtrim itrim vbn dc 0",
+        "xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors",
     ]
     lines += [".options reltol=1e-4 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear"]
     deck = write_bench(pathlib.Path(workdir) / "bias_state.sp", "* bias blocks alone", lines)

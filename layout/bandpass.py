@@ -472,6 +472,20 @@ def main():
     target.parent.mkdir(parents=True, exist_ok=True)
     drawing.library.write_gds(str(target))
     print(f"layout: wrote {target.relative_to(ROOT)}", flush=True)
+    write_lvs_schematics()
+
+
+def write_lvs_schematics():
+    """Copy the E cells for LVS without their wire estimates, which the extraction replaces with drawn wires."""
+    folder = BUILD / "lvs"
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in ("eplus", "eminus"):
+        lines = (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines()
+        kept = [line for line in lines if not line.lower().startswith("cw_")]
+        if len(kept) == len(lines):
+            raise SystemExit(f"layout: circuits/{cell}.sp has no wire estimates to leave out")
+        (folder / f"{cell}.sp").write_text("\n".join(kept) + "\n")
+        print(f"layout: wrote build/lvs/{cell}.sp for LVS, {len(lines) - len(kept)} wire estimates left out", flush=True)
 
 
 if __name__ == "__main__":
