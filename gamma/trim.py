@@ -2,6 +2,7 @@
 
 import csv
 import dataclasses
+import io
 import math
 import pathlib
 
@@ -53,20 +54,27 @@ def read_sweep(path):
     if not path.is_file():
         raise TrimError(f"no sweep at {path}")
 
+    # Read the file as text, dropping a byte-order mark as spreadsheet programs write it
+    try:
+        text = path.read_text(encoding="utf-8-sig")
+    except UnicodeDecodeError as error:
+        raise TrimError(f"{path} is not a text sweep (byte {error.start} is not UTF-8)")
+    if "\0" in text:
+        raise TrimError(f"{path} is not a text sweep (it holds a NUL byte)")
+
     # Parse freq_hz,re,im rows after any comments and header
     rows = []
-    with open(path, newline="") as handle:
-        for number, fields in enumerate(csv.reader(handle), start=1):
-            if not fields or fields[0].lstrip().startswith("#"):
-                continue
-            if fields[0].strip() == "freq_hz":
-                continue
-            if len(fields) != 3:
-                raise TrimError(f"{path}: line {number} has {len(fields)} fields, expected 3")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise TrimError(f"{path}: line {number} is not numeric")
+    for number, fields in enumerate(csv.reader(io.StringIO(text, newline="")), start=1):
+        if not fields or fields[0].lstrip().startswith("#"):
+            continue
+        if fields[0].strip() == "freq_hz":
+            continue
+        if len(fields) != 3:
+            raise TrimError(f"{path}: line {number} has {len(fields)} fields, expected 3")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TrimError(f"{path}: line {number} is not numeric")
     if not rows:
         raise TrimError(f"{path}: sweep has no data")
     data = np.array(rows)

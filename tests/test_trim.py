@@ -46,8 +46,8 @@ def best_code(measure, target=trim.TARGET_HZ):
 def test_cases_match_generator(tmp_path, monkeypatch):
     monkeypatch.setattr(cases, "HERE", tmp_path)
     cases.main()
-    for name in [*cases.BANDPASS_F0_HZ, *cases.GARBLED]:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+    for name in [*cases.BANDPASS_F0_HZ, *cases.GARBLED, cases.BOM_CASE[0]]:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
 
 
 @pytest.mark.parametrize("name, f0", sorted(cases.BANDPASS_F0_HZ.items()))
@@ -114,6 +114,8 @@ GARBLED_FAULTS = {
     "garbled_lowpass.csv": "no peak",
     "garbled_header_only.csv": "no data",
     "garbled_text.csv": "not numeric",
+    "garbled_image.png": "garbled_image.png is not a text sweep",
+    "garbled_nul.csv": "garbled_nul.csv is not a text sweep",
 }
 
 
@@ -125,6 +127,15 @@ def test_every_garbled_case_is_listed():
 def test_garbled_sweep_raises(name, fault):
     with pytest.raises(TrimError, match=fault):
         trim.estimate_f0(*trim.read_sweep(CASES / name))
+
+
+def test_byte_order_mark_is_accepted():
+    name, f0 = cases.BOM_CASE
+    assert (CASES / name).read_bytes().startswith(b"\xef\xbb\xbf")
+    freq, response = trim.read_sweep(CASES / name)
+    plain_freq, plain_response = trim.read_sweep(CASES / "bandpass_50p13.csv")
+    assert freq.tolist() == plain_freq.tolist() and response.tolist() == plain_response.tolist()
+    assert trim.estimate_f0(freq, response).f0_hz == pytest.approx(f0, rel=TOLERANCE)
 
 
 def test_missing_sweep_raises(tmp_path):

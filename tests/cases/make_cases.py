@@ -27,7 +27,12 @@ GARBLED = (
     "garbled_lowpass.csv",
     "garbled_header_only.csv",
     "garbled_text.csv",
+    "garbled_image.png",
+    "garbled_nul.csv",
 )
+
+# A clean sweep as a spreadsheet program saves it, with a UTF-8 byte-order mark
+BOM_CASE = ("bandpass_50p13_bom.csv", 50.13)
 
 
 def bandpass(freq, f0, q=Q, gain=1.0):
@@ -45,9 +50,9 @@ def lines_for(freq, response):
     return [f"{f:.10e},{h.real:.10e},{h.imag:.10e}" for f, h in zip(freq, response)]
 
 
-def write(name, rows):
+def write(name, rows, bom=False):
     text = "\n".join([HEADER, "freq_hz,re,im", *rows]) + "\n"
-    (HERE / name).write_text(text)
+    (HERE / name).write_bytes(("\ufeff" if bom else "").encode() + text.encode())
     print(f"wrote {name} ({len(rows)} rows)")
 
 
@@ -75,6 +80,19 @@ def main():
     text_rows = list(rows)
     text_rows[60] = "4.99e+01,0.5,"
     write("garbled_text.csv", text_rows)
+
+    # Write a file that is no text at all, a picture given by mistake: the PNG signature and an empty header chunk
+    picture = bytes([0x89]) + b"PNG\r\n\x1a\n" + bytes(4) + b"IHDR" + bytes(17)
+    (HERE / "garbled_image.png").write_bytes(picture)
+    print("wrote garbled_image.png")
+
+    # Write a sweep with a NUL byte inside a line
+    nul_rows = list(rows)
+    nul_rows[80] = nul_rows[80].replace(",", ",\0", 1)
+    write("garbled_nul.csv", nul_rows)
+
+    name, f0 = BOM_CASE
+    write(name, lines_for(GRID_HZ, bandpass(GRID_HZ, f0)), bom=True)
     return 0
 
 
