@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/gamma_channel.toml
 
-.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png model records powerup plots venv
+.PHONY: check test signoff tables channel floor crossings pending clean layout layout-png model records powerup plots venv startup-samples
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -65,6 +65,15 @@ crossings: layout
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0; \
 	done; done 2>&1 | tee build/crossings.log
+
+# Start-up over the mismatch samples at each corner, outside CI (benches/startup_samples.toml); every corner
+# runs even when an earlier one fails, its tables are kept in build/startup_samples, and the target fails if any did
+STARTUP_CORNERS := tt slow_cold fast_hot
+startup-samples: venv
+	status=0; for corner in $(STARTUP_CORNERS); do echo "== startup over samples at $$corner"; \
+	    signoff sim benches/startup_samples.toml startup --corner $$corner --samples 10 || status=1; \
+	    mkdir -p build/startup_samples/$$corner; cp build/signoff/startup_samples.sim.startup/spec/table.md build/signoff/startup_samples.sim.startup/spec/values.csv build/startup_samples/$$corner/; \
+	done; exit $$status
 
 # Verilog-A model, compiled by OpenVAF into build/model (the model bench compiles its own copy into its run folder)
 model: build/model/gamma_channel.osdi

@@ -18,9 +18,9 @@ LEVELS = ("bias_core", "bias_trim", "bias_mirrors", "log_compressor", "exp_expan
 PORT_NETS = {"vdd": "vdd", "gnd": "gnd", "vin": "in", "v1": "vbpo", "vdc": "vdc", "vbn": "vbn", "vbp": "vbp"}
 
 # The fixture keeps the channel's instance names, so the testbench finds the same nodes in it
-FIXTURE = """.subckt biquad_fixture vdd gnd in iout ibp iref t0 t1 t2 t3 t4 t5
+FIXTURE = """.subckt biquad_fixture vdd gnd in iout ibp iref t0 t1 t2 t3 t4 t5 t6
 xcore vdd gnd vbpc vx bias_core
-xtrim vdd gnd vbpc t0 t1 t2 t3 t4 t5 vbn bias_trim
+xtrim vdd gnd vbpc t0 t1 t2 t3 t4 t5 t6 vbn bias_trim
 xmir vdd gnd vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 xlog vdd gnd in vdc vbn log_compressor
 {bandpass}

@@ -4,19 +4,24 @@
 import sys
 
 from gamma import measure, trim
-from gamma.bench import report, settled_outputs, trimmed_channel
+from gamma.bench import progress, report, settled_outputs, trimmed_channel
 from gamma.operating import OperatingPointError
 from gamma.session import SimulationError
 
-TONE = 0.36
+TONE = 0.3
 PERIODS = 5
 
 
 def main():
     channel, result = trimmed_channel("channel")
     report("trim_code", result.code)
+    report("trim_code_margin", min(result.code - trim.CODES[0], trim.CODES[-1] - result.code))
     report("f0_mid_hz", result.f0_mid_hz)
     report("f0_trimmed_hz", result.f0_trimmed_hz)
+
+    # Band-pass Q of this sample at the run's conditions
+    progress(f"channel: sweep at {channel.temp} C and {channel.vdd} V, code {result.code}")
+    report("q", trim.estimate_f0(*trim.sweep_window(*channel.ac())).q)
 
     # Zero-input output and reference at the run's conditions, from the operating point
     zero, reference = channel.state["iout"], channel.state["iref"]

@@ -17,7 +17,7 @@ from gamma.session import SimulationError
 
 TONE_PA = 100.0
 TONE_HZ = 50.0
-LENGTH = 1.0
+LENGTH = 0.5
 PERIODS = 5
 
 

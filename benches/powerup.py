@@ -127,8 +127,8 @@ def main():
     channel = PowerUp("powerup")
     result = trim_channel(channel)
     temp, vdd = conditions()
-    if channel.code != result.code or (temp, vdd) != (channel.temp, channel.vdd):
-        channel.settle(temp, vdd, result.code)
+    if (channel.temp, channel.vdd, channel.code) != (temp, vdd, result.code):
+        channel.set_point(temp, vdd, result.code)
     report("trim_code", result.code)
 
     # Take the zero-input output from the operating point

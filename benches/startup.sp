@@ -18,9 +18,9 @@
 vsup vsup 0 pwl(0 0 {ramp_time} {vdd})
 rsup vsup vdd 100
 
-* Load vbpc with the full bias chain at code 32
+* Load vbpc with the full bias chain at mid-code 64
 xcore vdd 0 vbpc vx bias_core
-xtrim vdd 0 vbpc 0 0 0 0 0 vdd vbn bias_trim
+xtrim vdd 0 vbpc 0 0 0 0 0 0 vdd vbn bias_trim
 xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 .control

@@ -17,6 +17,9 @@ PERIODS = 10
 def main():
     channel, result = trimmed_channel("thd")
     report("trim_code", result.code)
+
+    # Keep the 20 us step of the distortion figure's own record, which the floor runs do not cover
+    channel.tighten(step=20e-6)
     time, records = channel.tone(100e-12, 50.0, LENGTH, ports=("ibp",))
     report("thd_pct", thd_percent(time, records["ibp"], 50.0, PERIODS))
 

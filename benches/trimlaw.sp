@@ -1,4 +1,4 @@
-* Trim law of the bias blocks over all 64 codes
+* Trim law of the bias blocks over all 128 codes
 
 .param vdd=0.7
 .lib cornerMOSlv.lib mos_tt
@@ -21,10 +21,11 @@ vt2 t2 0 dc 0
 vt3 t3 0 dc 0
 vt4 t4 0 dc 0
 vt5 t5 0 dc 0
+vt6 t6 0 dc 0
 
 * Bias chain with an ammeter on the trimmed current
 xcore vdd 0 vbpc vx bias_core
-xtrim vdd 0 vbpc t0 t1 t2 t3 t4 t5 itrim bias_trim
+xtrim vdd 0 vbpc t0 t1 t2 t3 t4 t5 t6 itrim bias_trim
 vmtrim itrim vbn dc 0
 xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
@@ -39,8 +40,8 @@ set num_threads=1
 save v(vsup) i(vmtrim) @n.xcore.xpa.nsg13_lv_pmos[ids]
 
 * Keep the law in constant vectors, because each op makes a new plot
-let law = vector(64)
-let cores = vector(64)
+let law = vector(128)
+let cores = vector(128)
 
 * Read the pin level from the supply source
 op
@@ -48,9 +49,9 @@ let level = v(vsup)
 set supply = "$&level"
 
 * Step through every code
-echo "trimlaw: operating point at each of 64 codes"
+echo "trimlaw: operating point at each of 128 codes"
 set code = 0
-while $code < 64
+while $code < 128
   let level = $supply * (floor($code / 1) - 2 * floor($code / 2))
   alter vt0 dc = $&level
   let level = $supply * (floor($code / 2) - 2 * floor($code / 4))
@@ -63,6 +64,8 @@ while $code < 64
   alter vt4 dc = $&level
   let level = $supply * (floor($code / 32) - 2 * floor($code / 64))
   alter vt5 dc = $&level
+  let level = $supply * (floor($code / 64) - 2 * floor($code / 128))
+  alter vt6 dc = $&level
   op
   let law[$code] = abs(i(vmtrim))
   let cores[$code] = abs(@n.xcore.xpa.nsg13_lv_pmos[ids])
@@ -71,12 +74,14 @@ while $code < 64
 end
 
 * Reduce the law to steps and ends
-let mid = law[32]
-let steps = (law[1,63] - law[0,62]) / mid
+let mid = law[64]
+let steps = (law[1,127] - law[0,126]) / mid
 let step_max_pct = 100 * vecmax(abs(steps))
 let step_min_pct = 100 * vecmin(steps)
+let own_steps = (law[1,127] - law[0,126]) / law[0,126]
+let step_own_max_pct = 100 * vecmax(abs(own_steps))
 let low_end = law[0] / mid
-let high_end = law[63] / mid
+let high_end = law[127] / mid
 let mid_na = 1e9 * mid
 let core_na = 1e9 * vecmin(cores)
 echo "trimlaw: core current at least $&core_na nA, mid-code trim current $&mid_na nA"
@@ -86,6 +91,7 @@ print law cores > trimlaw_codes.txt
 if vecmin(cores) > 1e-9
   echo "step_max_pct = $&step_max_pct"
   echo "step_min_pct = $&step_min_pct"
+  echo "step_own_max_pct = $&step_own_max_pct"
   echo "low_end = $&low_end"
   echo "high_end = $&high_end"
   echo "mid_code_na = $&mid_na"

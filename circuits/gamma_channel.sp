@@ -1,8 +1,8 @@
 * Gamma-band energy-extractor channel
-.subckt gamma_channel vdd gnd iin iout ibp iref trim0 trim1 trim2 trim3 trim4 trim5
+.subckt gamma_channel vdd gnd iin iout ibp iref trim0 trim1 trim2 trim3 trim4 trim5 trim6
 * bias
 xcore vdd gnd vbpc vx bias_core
-xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 vbn bias_trim
+xtrim vdd gnd vbpc trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn bias_trim
 xmir vdd gnd vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors
 
 * band selection

@@ -11,7 +11,7 @@ from gamma.model import model_card
 from gamma.session import Session, SimulationError, engine
 
 # The channel bench's step, so that the two records are alike
-STEP = 20e-6
+STEP = 40e-6
 OPTIONS = "reltol=1e-4 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear"
 PORTS = ("iout", "ibp", "iref")
 

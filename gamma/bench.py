@@ -1,5 +1,6 @@
 # Channel testbench sessions
 
+import math
 import os
 import pathlib
 import re
@@ -8,25 +9,33 @@ import sys
 import numpy as np
 
 from gamma import measure, noise, operating, trim
+from gamma.behaviour import isolated
 from gamma.operating import Expected, OperatingPointError
 from gamma.session import Session, SimulationError, write_bench
 
+TRIM_BITS = 7
 UPPER_LEVELS = ("squarer", "bandpass", "lowpass", "gamma_channel")
 TRIM_TEMP = 27.0
 TRIM_VDD = 0.7
 UT_PER_KELVIN = 8.617e-5
 SLOPE_FACTOR = 1.22
 
-# Tone benches take a 20 us step at reltol 1e-4; the floor run (make floor) at 1e-5 and a tenth of the step
-# moved no channel figure by more than a tenth of its tolerance (Numerical floor, in doc/). At 1e-5 the
+# Tone benches take a 40 us step at reltol 1e-4, which is checked by the floor run (make floor) at 1e-5 and a
+# tenth of the step against a tenth of each figure's tolerance (Numerical floor, in doc/). At 1e-5 the
 # operating point from the node sets needs more than ngspice's default 100 Newton iterations, hence itl1.
-STEP = 20e-6
+STEP = 40e-6
 OPTIONS = "reltol={reltol} vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear itl1=500"
 
 # Settling transients ahead of each operating point, tried in turn. They only have to bring every node
 # into Newton's reach from the capacitor levels, not to settle the low-pass, and 50 ms is enough for most
-# mismatch samples.
+# mismatch samples. They take a step five times the tones', since no figure is read from them.
 SETTLE = (0.05, 0.2, 0.6)
+SETTLE_STEP = 100e-6
+
+# A transient of the whole deck gives the bias levels at a new condition or code. The trim's unit line and
+# the mirror line charge their gates from nanoamperes, so the bias takes tens of milliseconds to settle.
+BIAS_TIME = 50e-3
+DEFAULT_LEVEL = 0.35
 
 # Trim sweeps of the test port
 SWEEP_START_HZ = 10.0
@@ -34,7 +43,22 @@ SWEEP_STOP_HZ = 320.0
 SWEEP_PER_DECADE = 60
 
 CORE_DIODE = "@n.xdut.xcore.xpa.nsg13_lv_pmos[ids]"
+
+# The ten I0 units of the mirror diode carry the trimmed current
+I0_UNITS = tuple(f"@n.xdut.xmir.xdn{unit}.nsg13_hv_nmos[ids]" for unit in range(1, 11))
+
+# Mismatch draws of one device of each kind, read after every reset of the deck
+FINGERPRINT = ("@n.xdut.xcore.xpa.nsg13_lv_pmos[delvto]", "@n.xdut.xlog.xn1.nsg13_hv_nmos[delvto]",
+               "@n.xdut.xlog.xp3.nsg13_hv_pmos[delvto]")
 PORTS = ("iout", "ibp", "iref")
+
+
+def i0_of(values):
+    """I0, a tenth of the trimmed current through the mirror diode's ten units."""
+    missing = [name for name in I0_UNITS if name not in values]
+    if missing:
+        raise SimulationError(f"no current of the I0 unit {missing[0]}")
+    return abs(sum(values[name] for name in I0_UNITS)) / 10
 
 
 def report(name, value):
@@ -55,35 +79,7 @@ def floor_run():
 
 
 def code_levels(code, vdd):
-    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(6)]
-
-
-def bias_state(workdir, temp, vdd, code, includes=()):
-    """vdc, vdc_lp and I0 of the bias blocks alone, 30 ms after power-up."""
-    lines = [f".include {path}" for path in includes] + [
-        f"vsup sup 0 pwl(0 0 10u {vdd})",
-        "rsup sup vdd 100",
-        "xcore vdd 0 vbpc vx bias_core",
-        "* trim pins tied to the rails, so they follow the supply ramp",
-        "xtrim vdd 0 vbpc " + " ".join("vdd" if level else "0" for level in code_levels(code, vdd)) + " itrim bias_trim",
-        "* ammeter on the trimmed current, ten I0 units",
-        "vmtrim itrim vbn dc 0",
-        "xmir vdd 0 vbn vx vbp vbn_lp vbp_lp vdc vdc_lp bias_mirrors",
-    ]
-    lines += [".options reltol=1e-4 vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear"]
-    deck = write_bench(pathlib.Path(workdir) / "bias_state.sp", "* bias blocks alone", lines)
-    session = Session(deck)
-    session.run(f"option temp={temp}")
-    session.run("save v(vdc) v(vdc_lp) i(vmtrim) @n.xcore.xpa.nsg13_lv_pmos[ids]")
-
-    # Power up over 10 us and take the last point, because a plain op of the self-biased core can fall
-    # through to ngspice's transient op for some mismatch samples
-    session.analysis("tran 20u 30m 0 20u", stop=30e-3)
-    core = abs(float(np.real(session.vector("@n.xcore.xpa.nsg13_lv_pmos[ids]"))[-1]))
-    if not core > operating.CORE_MINIMUM:
-        raise OperatingPointError(f"bias core current {core:.3g} A is not above 1 nA")
-    return Expected(float(np.real(session.vector("v(vdc)"))[-1]), float(np.real(session.vector("v(vdc_lp)"))[-1]),
-                    abs(float(np.real(session.vector("i(vmtrim)"))[-1])) / 10)
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
 
 
 def netlist_subcircuits(text):
@@ -116,11 +112,24 @@ def state_capacitors(text, levels=("bandpass", "lowpass")):
     return found
 
 
+def _list_nodes(deck):
+    """Circuit node names of a deck, from a 2 ps transient of it (run in a child process)."""
+    session = Session(deck)
+    session.analysis("tran 1p 2p 0 1p uic", stop=2e-12)
+    plot = session.engine.current_plot()
+    return [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
+
+
 class Channel:
-    """One channel deck, reloaded at each condition and held at its DC operating point.
+    """One channel deck, loaded once and held at its DC operating point at each condition and code.
+
+    The supply, the trim pins, the start levels of the state capacitors and a node set on every circuit node
+    are parameters of the one deck, changed with alterparam and reset, so that every analysis of a run sees
+    the mismatch sample of that one load. A fingerprint of the kit's mismatch draws is read after every reset
+    and must not change.
 
     The device under test is xdut, a gamma_channel unless a fixture subcircuit with the same ports
-    (vdd gnd in iout ibp iref t0 to t5) and the same instance names inside is given.
+    (vdd gnd in iout ibp iref t0 to t6) and the same instance names inside is given.
     """
 
     def __init__(self, name, workdir=None, floor=None, levels=UPPER_LEVELS, fixture=None, filters=None, probes=()):
@@ -129,6 +138,7 @@ class Channel:
         self.name = name
         self.floor = floor_run() if floor is None else floor
         self.step = STEP / 10 if self.floor else STEP
+        self.settle_step = SETTLE_STEP / 10 if self.floor else SETTLE_STEP
         self.reltol = 1e-5 if self.floor else 1e-4
 
         # Take the upper levels from circuits/ unless the netlist already holds them (a drawn block)
@@ -142,82 +152,184 @@ class Channel:
         self.capacitors = state_capacitors(text, filters or ("bandpass", "lowpass"))
         self.probes = tuple(probes)
         self.session = None
-        self.temp = self.vdd = self.code = None
+        self.nodes = []
+        self.fingerprint = None
+        self.temp, self.vdd, self.code = TRIM_TEMP, TRIM_VDD, trim.MID_CODE
+        self.levels = {}
         self.zero_by_code = {}
+        self.points = {}
         self.expected = None
-        self.nodesets = []
+        self.state = None
+
+    def _pins(self, ramp=False):
+        """Supply and trim pin levels; with ramp, the supply starts a uic transient at 0 V."""
+        values = {"supply": self.vdd, "supply_start": 0.0 if ramp else self.vdd}
+        values.update({f"trim{bit}": level for bit, level in enumerate(code_levels(self.code, self.vdd))})
+        return values
 
     def _lines(self, extra):
+        pins = " ".join(f"t{bit}" for bit in range(TRIM_BITS))
         lines = [f".include {path}" for path in self.includes] + self.fixture
         lines += [
             f".options {OPTIONS.format(reltol=self.reltol)}",
             "",
+            "* supply and trim pin levels",
+            ".param " + " ".join(f"{name}={value:.6g}" for name, value in self._pins().items()),
+            "",
             "* supply through a real source impedance",
-            "vsup sup 0 dc 0.7",
+            "* Its ramp from supply_start lets the start-up kick the bias core in a uic transient.",
+            "vsup sup 0 dc {supply} pwl(0 {supply_start} 10u {supply})",
             "rsup sup vdd 100",
             "",
             "* channel with static trim pins, driven through 10 us edges",
-            f"xdut vdd 0 in iout ibp iref t0 t1 t2 t3 t4 t5 {self.top}",
+            f"xdut vdd 0 in iout ibp iref {pins} {self.top}",
         ]
-        for bit in range(6):
-            lines += [f"vt{bit} t{bit}s 0 dc 0", f"rt{bit} t{bit}s t{bit} 100k", f"ct{bit} t{bit} 0 100p"]
+        for bit in range(TRIM_BITS):
+            lines += [f"vt{bit} t{bit}s 0 dc {{trim{bit}}}", f"rt{bit} t{bit}s t{bit} 100k", f"ct{bit} t{bit} 0 100p"]
         lines += ["", "* electrode amplifier output, positive drawn from the input pin", "isig in 0 dc 0 ac 1 sin(0 0 50)", "rsrc in 0 100g",
                   "csrc in 0 1p", "", "* next-stage input mirrors, each with an ammeter in its source"]
         for port in PORTS:
             lines += [f"x{port}load {port} {port} {port}_m 0 sg13_lv_nmos w=5u l=10u", f"vm{port} {port}_m 0 dc 0"]
         return lines + [""] + extra + [".end"]
 
-    def _load(self, path, extra):
-        deck = write_bench(self.workdir / path, "* gamma channel testbench", self._lines(extra))
-        if self.session is not None:
-            self.session.engine.command("remcirc")
-        session = Session(deck)
-        session.run(f"option temp={self.temp}")
-        session.alter("vsup", f"dc={self.vdd}")
-        for bit, level in enumerate(code_levels(self.code, self.vdd)):
-            session.alter(f"vt{bit}", f"dc={level}")
-        session.run(" ".join(["save all", CORE_DIODE, *self.probes]))
-        self.session = session
-        return session
+    def _start_lines(self):
+        """Start levels of the state capacitors and trim pins, which only a uic transient reads as such.
 
-    def _starts(self):
-        """Capacitor levels that the settling transient starts from."""
-        lp_out = self.expected.vdc_lp - SLOPE_FACTOR * UT_PER_KELVIN * (self.temp + 273.15) * np.log(5.0)
-        levels = {("bandpass", None): self.expected.vdc, ("lowpass", "v1"): self.expected.vdc_lp,
-                  ("lowpass", "v2"): lp_out}
-        lines = []
-        for level, node, net in self.capacitors:
-            value = levels.get((level, net), levels.get((level, None)))
-            if value is None:
-                raise SimulationError(f"no start level for the {level} capacitor on net {net}")
-            lines.append(f".ic v({node})={value:.5f}")
-
-        # Start the trim pins at their levels too, because a pin that charges through its RC from 0 V
-        # stalls the time step at the slow corner
-        lines += [f".ic v(t{bit})={level:.5f}" for bit, level in enumerate(code_levels(self.code, self.vdd))]
+        A transient without uic holds these nodes at their levels for its first point, so they are kept at
+        the operating point's own values whenever one is taken.
+        """
+        lines = [".param " + " ".join(f"ic{index}={DEFAULT_LEVEL}" for index in range(len(self.capacitors)))]
+        lines += [f".ic v({node})={{ic{index}}}" for index, (_, node, _) in enumerate(self.capacitors)]
+        lines += [f".ic v(t{bit})={{trim{bit}}}" for bit in range(TRIM_BITS)]
         return lines
 
-    def settle(self, temp, vdd, code):
-        """Take the DC operating point at these conditions: a settling transient, node sets, then Newton."""
-        self.temp, self.vdd, self.code = temp, vdd, code
-        self.expected = bias_state(self.workdir, temp, vdd, code, self.includes)
-        progress(f"{self.name}: bias alone at {temp} C, {vdd} V, code {code}: vdc {self.expected.vdc:.4f} V, "
-                 f"I0 {self.expected.i0 * 1e12:.1f} pA")
+    def list_nodes(self):
+        """The deck's circuit nodes, from a load of it in a child process whose ngspice runs nothing else."""
+        listing = write_bench(self.workdir / f"{self.name}_nodes.sp", "* gamma channel testbench, node listing",
+                              self._lines(self._start_lines()))
+        return isolated(_list_nodes, str(listing))
 
+    def load(self, nodes=None):
+        """Write and load the one deck of the run, with a node set parameter on every circuit node given."""
+        if self.session is not None:
+            return
+        self.nodes = list(self.list_nodes() if nodes is None else nodes)
+        if not self.nodes:
+            raise SimulationError("the channel deck lists no circuit nodes")
+        extra = self._start_lines()
+        extra += [".param " + " ".join(f"ns{index}={DEFAULT_LEVEL}" for index in range(len(self.nodes)))]
+        extra += [f".nodeset v({node})={{ns{index}}}" for index, node in enumerate(self.nodes)]
+        deck = write_bench(self.workdir / f"{self.name}.sp", "* gamma channel testbench", self._lines(extra))
+        self.session = Session(deck)
+        progress(f"{self.name}: deck loaded once, {len(self.nodes)} node sets")
+        self._restart()
+
+    def _restart(self):
+        """Take the parameters set since the last reset, then check that the mismatch draws stayed the same."""
+        session = self.session
+        session.run("reset")
+        session.run(f"option temp={self.temp} reltol={self.reltol:g}")
+        session.run(" ".join(["save all", CORE_DIODE, *I0_UNITS, *self.probes]))
+        draws = operating.parse_draws(session.run("print " + " ".join(FINGERPRINT)), FINGERPRINT)
+        if self.fingerprint is None:
+            self.fingerprint = draws
+        operating.check_same_draws(self.fingerprint, draws)
+
+    def _set(self, **values):
+        for name, value in values.items():
+            self.session.run(f"alterparam {name}={value:.9g}")
+        self._restart()
+
+    def _set_node_sets(self, values, **more):
+        """Node sets from values, with the supply and pins at their levels for Newton, and more parameters."""
+        missing = [node for node in self.nodes if node not in values]
+        if missing:
+            raise OperatingPointError(f"no value for the node sets of {', '.join(missing[:3])}")
+        for node in self.nodes:
+            if not math.isfinite(values[node]):
+                raise OperatingPointError(f"node {node} has the value {values[node]!r}")
+        self._set(**self._pins(), **more, **{f"ns{index}": values[node] for index, node in enumerate(self.nodes)})
+
+    def _transient_end(self, length, step, uic=False):
+        self.session.analysis(f"tran {step} {length} 0 {step}{' uic' if uic else ''}", stop=length)
+        plot = self.session.engine.current_plot()
+        return {name: float(np.real(self.session.vector(name))[-1])
+                for name in self.session.engine.vector_names(plot) if name != "time"}
+
+    def _expected(self, values, source):
+        core = abs(values.get(CORE_DIODE, float("nan")))
+        if not core > operating.CORE_MINIMUM:
+            raise OperatingPointError(f"bias core current {core:.3g} A is not above 1 nA after the {source}")
+        expected = Expected(values["xdut.vdc"], values["xdut.vdc_lp"], i0_of(values))
+        progress(f"{self.name}: bias at {self.temp} C, {self.vdd} V, code {self.code} from the {source}: "
+                 f"vdc {expected.vdc:.4f} V, I0 {expected.i0 * 1e12:.1f} pA")
+        return expected
+
+    def _bias_from_power_up(self):
+        """Bias levels from a power-up transient of the whole deck, and every value at its end.
+
+        The capacitors start at their last levels. The bias blocks settle within it, the filters need not.
+        """
+        starts = {f"ic{index}": self.levels.get(node, DEFAULT_LEVEL) for index, (_, node, _) in enumerate(self.capacitors)}
+        self._set(**self._pins(ramp=True), **starts)
+        end = self._transient_end(BIAS_TIME, self.settle_step, uic=True)
+        return self._expected(end, "power-up transient"), end
+
+    def _bias_from_point(self, values):
+        """Bias levels from the DC point with the capacitors held at their last levels, node sets from values.
+
+        A transient without uic holds the .ic nodes for its first point, so a two-step transient gives that
+        point, where the bias is at its DC level for the present conditions and code.
+        """
+        starts = {f"ic{index}": self.levels[node] for index, (_, node, _) in enumerate(self.capacitors)}
+        self._set_node_sets(values, **starts)
+        self.session.analysis(f"tran {self.settle_step} {2 * self.settle_step}", stop=2 * self.settle_step)
+        plot = self.session.engine.current_plot()
+        first = {name: float(np.real(self.session.vector(name))[0])
+                 for name in self.session.engine.vector_names(plot) if name != "time"}
+        return self._expected(first, "held point"), first
+
+    def _capacitor_levels(self):
+        """Start levels of the state capacitors from the bias levels."""
+        lp_out = self.expected.vdc_lp - SLOPE_FACTOR * UT_PER_KELVIN * (self.temp + 273.15) * np.log(5.0)
+        by_net = {("bandpass", None): self.expected.vdc, ("lowpass", "v1"): self.expected.vdc_lp,
+                  ("lowpass", "v2"): lp_out}
+        levels = {}
+        for level, node, net in self.capacitors:
+            value = by_net.get((level, net), by_net.get((level, None)))
+            if value is None:
+                raise SimulationError(f"no start level for the {level} capacitor on net {net}")
+            levels[node] = value
+        return levels
+
+    def settle(self, temp, vdd, code):
+        """Take the DC operating point at these conditions: a settling transient, node sets, then Newton.
+
+        The settling transient starts from a DC point with the state capacitors held at the bias levels, so
+        that the bias does not start again inside it. The bias levels come from a held point reached from the
+        last operating point, or from a power-up transient where there is none or Newton misses.
+        """
+        self.temp, self.vdd, self.code = temp, vdd, code
+        self.load()
+        try:
+            if self.state is None:
+                raise OperatingPointError("no operating point yet")
+            self.expected, start = self._bias_from_point(self.state)
+        except (OperatingPointError, SimulationError) as error:
+            if self.state is not None:
+                progress(f"{self.name}: power-up transient for the bias ({error})")
+            self.expected, start = self._bias_from_power_up()
+        self.levels = self._capacitor_levels()
         for attempt, length in enumerate(SETTLE, start=1):
             # Settle from the capacitor levels
-            session = self._load(f"{self.name}_settle.sp", self._starts())
-            session.analysis(f"tran {self.step} {length} 0 {self.step} uic", stop=length)
-            plot = session.engine.current_plot()
-            names = [name for name in session.engine.vector_names(plot) if name != "time"]
-            settled = {name: float(np.real(session.vector(name))[-1]) for name in names}
+            self._set_node_sets(start, **{f"ic{index}": self.levels[node] for index, (_, node, _) in enumerate(self.capacitors)})
+            settled = self._transient_end(length, self.settle_step)
 
             # Newton from node sets on every circuit node
-            self.nodesets = operating.nodeset_lines(settled)
-            self._load(f"{self.name}_point.sp", self.nodesets)
             # A bias node that moved between the transient's end and the point had not settled, so it
             # gets a longer transient too
             try:
+                self._set_node_sets(settled)
                 self.operating_point()
                 operating.check_same_sample(settled, self.state)
             except (OperatingPointError, SimulationError) as error:
@@ -225,6 +337,7 @@ class Channel:
                 if attempt == len(SETTLE):
                     raise
                 progress(f"{self.name}: no operating point after {length:g} s of settling ({error})")
+                start = settled
                 continue
             break
         progress(f"{self.name}: operating point at {temp} C, {vdd} V, code {code}: ibp {self.state['ibp'] * 1e12:.1f} pA,"
@@ -245,20 +358,29 @@ class Channel:
             self.state[port] = float(np.real(self.session.vector(f"i(vm{port})"))[0])
         self.state["vdc"] = self.state["xdut.vdc"]
         operating.check_working_state(self.state, self.expected)
+
+        # Keep the point, and its capacitor levels as the start levels of any later transient
+        self.points[(self.temp, self.vdd, self.code)] = (self.expected, dict(self.state))
+        self.levels = {node: self.state[node] for _, node, _ in self.capacitors}
         return self.state
 
-    def set_code(self, code):
-        """Change the trim pins and take the new point from the node sets already loaded, or settle again."""
-        self.code = code
-        self.expected = bias_state(self.workdir, self.temp, self.vdd, code, self.includes)
+    def set_point(self, temp, vdd, code):
+        """Move to new conditions or a new code: Newton from the point kept there, or a settling transient."""
+        kept = self.points.get((temp, vdd, code))
+        if kept is None:
+            return self.settle(temp, vdd, code)
+        self.temp, self.vdd, self.code = temp, vdd, code
+        self.expected = kept[0]
+        self._set_node_sets(kept[1])
+        return self.operating_point()
 
-        # Reload the same deck, because the bias deck has replaced it in ngspice
-        self._load(f"{self.name}_point.sp", self.nodesets)
-        try:
-            return self.operating_point()
-        except (OperatingPointError, SimulationError) as error:
-            progress(f"{self.name}: code {code} needs a new settling transient ({error})")
-            return self.settle(self.temp, self.vdd, code)
+    def set_code(self, code):
+        return self.set_point(self.temp, self.vdd, code)
+
+    def _hold_levels(self):
+        """Put the capacitor start levels at the operating point's values before a transient from it."""
+        wanted = {f"ic{index}": self.state[node] for index, (_, node, _) in enumerate(self.capacitors)}
+        self._set(**self._pins(), **wanted)
 
     def ac(self, output="i(vmibp)", start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ, per_decade=SWEEP_PER_DECADE,
            points=None):
@@ -296,6 +418,7 @@ class Channel:
 
     def tone(self, amplitude, frequency, length, ports=("iout",)):
         """A tone from the operating point, recorded at the ports."""
+        self._hold_levels()
         self.session.alter("isig", "ac=0")
         self.session.run(f"alter @isig[sin] = [ 0 {amplitude:.6g} {frequency:.6g} ]")
         progress(f"{self.name}: {amplitude * 1e12:.0f} pA at {frequency:g} Hz for {length:g} s")
@@ -339,8 +462,8 @@ def trimmed_channel(name, **options):
     channel = Channel(name, **options)
     result = trim_channel(channel)
     temp, vdd = conditions()
-    if channel.code != result.code or (temp, vdd) != (channel.temp, channel.vdd):
-        channel.settle(temp, vdd, result.code)
+    if (channel.temp, channel.vdd, channel.code) != (temp, vdd, result.code):
+        channel.set_point(temp, vdd, result.code)
     return channel, result
 
 

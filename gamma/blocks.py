@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from gamma import model, operating, trim
-from gamma.bench import PORTS, Channel, bias_state, progress
+from gamma.bench import PORTS, Channel, progress
 from gamma.session import Session, write_bench
 
 # Squarer sweep over the band-pass current of a 100 pA tone and a little beyond
@@ -67,15 +67,18 @@ class EnergyBlock(Channel):
     band-pass state's level.
     """
 
-    def settle_from(self, state, temp, vdd, code):
+    def settle_from(self, state, expected, temp, vdd, code):
         self.temp, self.vdd, self.code = temp, vdd, code
-        self.expected = bias_state(self.workdir, temp, vdd, code, self.includes)
+        self.expected = expected
         derived = {"core", "vdc", *PORTS}
         values = {name: value for name, value in state.items()
-                  if name not in derived and not name.startswith("xdut.xbp.") and name != "xdut.vbpo"}
+                  if operating.is_circuit_node(name) and name not in derived
+                  and not name.startswith("xdut.xbp.") and name != "xdut.vbpo"}
         values["in"] = state["xdut.vbpo"]
-        self.nodesets = operating.nodeset_lines(values)
-        self._load(f"{self.name}_point.sp", self.nodesets)
+
+        # Node sets on the fixture's nodes that the channel's point gives
+        self.load([node for node in self.list_nodes() if node in values])
+        self._set_node_sets(values)
         return self.operating_point()
 
 
@@ -136,7 +139,7 @@ def model_parameters(channel, bandpass, state):
     # Squarer and low-pass block at the same conditions and code
     energy = EnergyBlock(f"{channel.name}_energy", workdir=channel.workdir, fixture=energy_fixture(),
                          filters=("lowpass",), probes=(*PEDESTAL_PROBES, LOWPASS_SOURCE))
-    energy.settle_from(state, temp, vdd, code)
+    energy.settle_from(state, channel.expected, temp, vdd, code)
     points = {}
     for stop in (SWEEP_PA, -SWEEP_PA):
         step = SWEEP_STEP_PA if stop > 0 else -SWEEP_STEP_PA

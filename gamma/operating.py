@@ -30,12 +30,17 @@ class Expected:
     i0: float
 
 
+def is_circuit_node(name):
+    """A vector of a circuit node's voltage, not a device-internal node, a branch current or the scale."""
+    return not ("#" in name or name.lower() in ("0", "gnd", "time") or name.startswith(("i(", "@"))
+                or name.endswith("branch"))
+
+
 def nodeset_lines(values):
     """A .nodeset card for every circuit node of a transient's last point."""
     lines = []
     for name, value in values.items():
-        if "#" in name or name.lower() in ("0", "gnd", "time") or name.startswith(("i(", "@")) \
-                or name.endswith("branch"):
+        if not is_circuit_node(name):
             continue
         if not math.isfinite(value):
             raise OperatingPointError(f"node {name} ends the settling transient at {value!r}")
@@ -74,3 +79,24 @@ def check_same_sample(settled, point, nodes=BIAS_NODES, tolerance=SAME_SAMPLE_V)
         if abs(settled[name] - point[name]) > tolerance:
             raise OperatingPointError(f"bias node {name} moved {1e3 * (point[name] - settled[name]):.3f} mV "
                                       "between the settling transient and the operating point")
+
+
+def parse_draws(lines, names):
+    """Values of the devices' mismatch parameters from ngspice's print lines, one line a name, in order."""
+    values = []
+    for name in names:
+        found = [line for line in lines if line.strip().lower().startswith(name.lower())]
+        if len(found) != 1:
+            raise OperatingPointError(f"no single printed value of {name}")
+        try:
+            values.append(float(found[0].split("=", 1)[1]))
+        except (IndexError, ValueError):
+            raise OperatingPointError(f"unreadable value of {name}: {found[0].strip()!r}")
+    return tuple(values)
+
+
+def check_same_draws(reference, draws):
+    """A reset of the deck must keep the mismatch sample: every fingerprint value exactly as at the load."""
+    if len(reference) != len(draws) or any(a != b for a, b in zip(reference, draws)):
+        raise OperatingPointError(f"the mismatch draws changed across a reset: {reference} against {draws}")
+

@@ -8,14 +8,20 @@ import pathlib
 
 import numpy as np
 
-CODES = range(64)
-MID_CODE = 32
+CODES = range(128)
+MID_CODE = 64
 TARGET_HZ = 50.0
-BASE_FACTOR = 0.528
-STEP_FACTOR = 0.01886
+
+# The trimmed current is 54 fixed units and code units, each a 23rd of the copy of the core current (bias_trim)
+BASE_UNITS = 54
+STEP_FACTOR = 0.009023
+BASE_FACTOR = BASE_UNITS * STEP_FACTOR
 
 MIN_POINTS = 20
 MAX_RESIDUAL = 0.05
+
+# A trimmed f0 closer to the target than this share of a step is kept without measuring the neighbour
+NEIGHBOUR_STEPS = 0.4
 
 # The fit and the phase zero must name the same centre frequency
 MAX_DISAGREEMENT = 0.03
@@ -45,7 +51,7 @@ class TrimResult:
 
 def factor(code):
     if code not in CODES:
-        raise TrimError(f"trim code {code} is outside 0 to 63")
+        raise TrimError(f"trim code {code} is outside 0 to 127")
     return BASE_FACTOR + STEP_FACTOR * code
 
 
@@ -167,7 +173,7 @@ def code_for(f0_hz, code, target_hz=TARGET_HZ):
         raise TrimError(f"f0 {f0_hz!r} is not a positive number")
     needed = round((factor(code) * target_hz / f0_hz - BASE_FACTOR) / STEP_FACTOR)
     if needed not in CODES:
-        raise TrimError(f"f0 {f0_hz:.4g} Hz at code {code} needs code {needed}, outside 0 to 63")
+        raise TrimError(f"f0 {f0_hz:.4g} Hz at code {code} needs code {needed}, outside 0 to 127")
     return needed
 
 
@@ -176,9 +182,11 @@ def trim(measure, target_hz=TARGET_HZ):
     code = code_for(mid.f0_hz, MID_CODE, target_hz)
     trimmed = estimate_f0(*measure(code))
 
-    # Try one step towards the target
+    # Try one step towards the target, unless the code lies within NEIGHBOUR_STEPS of a step of it, where the law
+    # puts the neighbour farther off
     neighbour = code - 1 if trimmed.f0_hz > target_hz else code + 1
-    if neighbour in CODES:
+    step = STEP_FACTOR / factor(code)
+    if neighbour in CODES and abs(trimmed.f0_hz / target_hz - 1) > NEIGHBOUR_STEPS * step:
         other = estimate_f0(*measure(neighbour))
         if abs(other.f0_hz - target_hz) < abs(trimmed.f0_hz - target_hz):
             code, trimmed = neighbour, other

@@ -97,3 +97,39 @@ def test_same_sample_needs_every_bias_node():
     point = {name: 0.35 for name in operating.BIAS_NODES[1:]}
     with pytest.raises(OperatingPointError, match="missing"):
         operating.check_same_sample(settled, point)
+
+
+# Circuit nodes and mismatch draws
+
+@pytest.mark.parametrize("name, wanted", [("xdut.vdc", True), ("in", True), ("xdut.xbp.x4.1", True),
+                                          ("xdut.xlp.xin.xp1#dbody", False), ("vsup#branch", False),
+                                          ("@n.xdut.xcore.xpa.nsg13_lv_pmos[ids]", False), ("i(vmiout)", False),
+                                          ("time", False), ("0", False)])
+def test_circuit_nodes(name, wanted):
+    assert operating.is_circuit_node(name) is wanted
+
+
+DRAWS = ("@n.xdut.xcore.xpa.nsg13_lv_pmos[delvto]", "@n.xdut.xlog.xn1.nsg13_hv_nmos[delvto]")
+PRINTED = ["@n.xdut.xcore.xpa.nsg13_lv_pmos[delvto] = -1.029520e-03",
+           "@n.xdut.xlog.xn1.nsg13_hv_nmos[delvto] = 2.928951e-05"]
+
+
+def test_draws_are_read_in_the_order_asked():
+    assert operating.parse_draws(PRINTED, DRAWS) == (-1.02952e-3, 2.928951e-5)
+    assert operating.parse_draws(list(reversed(PRINTED)), tuple(reversed(DRAWS))) == (2.928951e-5, -1.02952e-3)
+
+
+@pytest.mark.parametrize("lines", [PRINTED[:1], PRINTED + PRINTED[:1],
+                                   [PRINTED[0], "@n.xdut.xlog.xn1.nsg13_hv_nmos[delvto] = garbled"]])
+def test_missing_or_garbled_draws_are_refused(lines):
+    with pytest.raises(OperatingPointError):
+        operating.parse_draws(lines, DRAWS)
+
+
+def test_changed_draws_are_refused():
+    reference = (-1.02952e-3, 2.928951e-5)
+    operating.check_same_draws(reference, reference)
+    for draws in ((-1.02952e-3, 2.9e-5), (2.928951e-5, -1.02952e-3), reference[:1]):
+        with pytest.raises(OperatingPointError, match="changed across a reset"):
+            operating.check_same_draws(reference, draws)
+

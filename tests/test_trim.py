@@ -151,27 +151,31 @@ def test_mismatched_arrays_raise():
 # Trim law
 
 def test_factor_law():
-    assert trim.factor(0) == pytest.approx(0.528)
-    assert trim.factor(32) == pytest.approx(1.13152)
-    assert trim.factor(63) == pytest.approx(1.71618)
+    assert trim.factor(0) == pytest.approx(54 * 0.009023)
+    assert trim.factor(64) == pytest.approx(118 * 0.009023)
+    assert trim.factor(127) == pytest.approx(181 * 0.009023)
 
     # Both ends against mid-code, as the trim-law bench prints them
-    assert trim.factor(0) / trim.factor(32) == pytest.approx(0.4666, abs=1e-4)
-    assert trim.factor(63) / trim.factor(32) == pytest.approx(1.5167, abs=1e-4)
-    for code in (-1, 64):
+    assert trim.factor(0) / trim.factor(64) == pytest.approx(0.4576, abs=1e-4)
+    assert trim.factor(127) / trim.factor(64) == pytest.approx(1.5339, abs=1e-4)
+
+    # One code is at most 1/54 of the current at its own code
+    steps = [(trim.factor(code + 1) - trim.factor(code)) / trim.factor(code) for code in range(127)]
+    assert max(steps) == pytest.approx(1 / 54) and max(steps) < 0.02
+    for code in (-1, 128):
         with pytest.raises(TrimError):
             trim.factor(code)
 
 
-@pytest.mark.parametrize("f0, expected", [(50.0, 32), (0.73 * 50.0, 54), (1.46 * 50.0, 13)])
+@pytest.mark.parametrize("f0, expected", [(50.0, 64), (0.73 * 50.0, 108), (1.46 * 50.0, 27)])
 def test_code_for_known_answers(f0, expected):
-    assert trim.code_for(f0, 32) == expected
+    assert trim.code_for(f0, 64) == expected
 
 
-@pytest.mark.parametrize("f0", [30.0, 120.0, 0.0, float("nan")])
+@pytest.mark.parametrize("f0", [22.0, 120.0, 0.0, float("nan")])
 def test_code_for_out_of_range_raises(f0):
     with pytest.raises(TrimError):
-        trim.code_for(f0, 32)
+        trim.code_for(f0, 64)
 
 
 @pytest.mark.parametrize("ratio", [0.73, 1.46])
@@ -188,31 +192,41 @@ def test_trim_lands_within_three_percent(ratio):
 
 @pytest.mark.parametrize("ratio", [0.6, 2.5])
 def test_trim_out_of_range_raises(ratio):
-    with pytest.raises(TrimError, match="outside 0 to 63"):
+    with pytest.raises(TrimError, match="outside 0 to 127"):
         trim.trim(chip(ratio * trim.TARGET_HZ))
 
 
-@pytest.mark.parametrize("offset, first, expected", [(-0.1, 40, 39), (0.1, 40, 41)])
+@pytest.mark.parametrize("offset, first, expected", [(-0.05, 80, 79), (0.05, 80, 81)])
 def test_trim_takes_the_better_neighbour(offset, first, expected):
     # The first guess lands one code off, high in one case and low in the other
     measure = chip(44.0, offset=offset)
-    assert trim.code_for(measure.f0(32), 32) == first
+    assert trim.code_for(measure.f0(64), 64) == first
     result = trim.trim(measure)
     assert result.code == expected == best_code(measure)
     assert abs(result.f0_trimmed_hz - 50) < abs(measure.f0(first) - 50)
 
 
 def test_trim_keeps_a_code_when_the_neighbour_is_worse():
+    # The law puts 50 Hz 0.45 of a step above code 100, so code 101 is measured and is farther off
+    log = []
+    measure = chip(118 * 50.0 / 154.45, log=log)
+    result = trim.trim(measure)
+    assert log == [64, 100, 101]
+    assert result.code == 100 == best_code(measure)
+
+
+def test_trim_skips_the_neighbour_close_to_the_target():
+    # Code 108 lands 0.36 of a step from 50 Hz, so the neighbour cannot be closer and is not measured
     log = []
     measure = chip(0.73 * trim.TARGET_HZ, log=log)
     result = trim.trim(measure)
-    assert log == [32, 54, 55]
-    assert result.code == 54
+    assert log == [64, 108]
+    assert result.code == 108 == best_code(measure)
 
 
 def test_trim_moves_at_most_one_step():
     measure = chip(40.0, offset=-0.3)
-    first = trim.code_for(measure.f0(32), 32)
+    first = trim.code_for(measure.f0(64), 64)
     result = trim.trim(measure)
     assert best_code(measure) < first - 1
     assert result.code == first - 1
