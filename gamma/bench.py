@@ -213,7 +213,10 @@ class Channel:
         """Write and load the one deck of the run, with a node set parameter on every circuit node given."""
         if self.session is not None:
             return
-        self.nodes = list(self.list_nodes() if nodes is None else nodes)
+        # A node held by .ic gets no node set: with both, the first point of a transient from the operating point
+        # missed Newton and fell through to ngspice's transient op (fast_hot, 50 C, code 22)
+        held = {node for _, node, _ in self.capacitors} | {f"t{bit}" for bit in range(TRIM_BITS)}
+        self.nodes = [node for node in (self.list_nodes() if nodes is None else nodes) if node not in held]
         if not self.nodes:
             raise SimulationError("the channel deck lists no circuit nodes")
         extra = self._start_lines()
