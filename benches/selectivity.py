@@ -9,13 +9,12 @@ from gamma.operating import OperatingPointError
 from gamma.session import SimulationError
 
 AMPLITUDE = 100e-12
-TONE_50 = 0.36
-TONE_10 = 0.50
+TONE_50 = 0.3
+TONE_10 = 0.5
 
-# The 10 Hz output is about a thousandth of the zero-input output. In the floor run at tt (reltol 1e-5 and
-# a 2 us step) the rejection read 1.4 dB lower than at reltol 1e-4 and 20 us, so the reltol of 1e-4 is not
-# kept for the 10 Hz pair. Reltol 1e-5 costs no more Newton iterations at the 20 us step, and alone it
-# moves the 10 Hz output by less than 1 fA; the rest of the floor's move stays open (Numerical floor, in doc/).
+# The 10 Hz output is about a thousandth of the zero-input output, so its pair runs at reltol 1e-5. It has
+# no numerical floor: it moves by 5 to 10% with the step, with no trend, on equal time grids too (Numerical
+# floor, in doc/).
 RELTOL_10 = 1e-5
 
 
