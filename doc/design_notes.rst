@@ -51,31 +51,49 @@ transient op then returns a collapsed state (the band-pass output near ground, i
 nearly off). A log-domain state far from vdc carries an exponentially large or small current and recovers
 only at a rate set by I0 and the capacitor, so the low-pass takes more than 0.5 s at tt.
 
-Newton does converge when it starts near the working state. An earlier note here said that it fails from a
-settled transient state, which was wrong: with a `.nodeset` on every circuit node taken from the last
-point of a 50 ms `uic` transient, `op` converges in one call at tt in 0.03 s, with the bias nodes within
-10 uV of the transient's end. Every channel bench therefore takes its operating point in three steps
-(gamma.bench, Channel.settle):
+Newton does converge when it starts near the working state: with a `.nodeset` on every circuit node taken
+from the last point of a settling transient, `op` converges in one call. Every channel bench takes its
+operating point that way (gamma.bench, Channel), and since this landing it does so in one deck that is
+loaded once for the whole run:
 
-1. The bias blocks alone are powered up through a 10 us supply ramp, and their vdc, vdc_lp and I0 are read
-   after 30 ms.
-2. The channel deck starts every state capacitor at its level (.ic on the internal node of each cap_cmim,
-   because the kit's 55 mOhm series resistor lets the outer node follow an internal node that starts at
-   0 V) and runs a settling transient with `uic`.
-3. The same deck is loaded again with a `.nodeset` on every circuit node from the transient's last point,
-   and `op` runs. A point reached through gmin stepping, source stepping or the transient op is refused,
-   and so is a point whose core current is not above 1 nA, whose vdc is more than 10 mV from the bias
-   blocks' own, or whose ibp is not within 0.5 to 2 times I0. The transient's end and the point must agree
-   on the bias nodes within 1 mV, which shows that the two loads drew the same mismatch sample.
+1. The deck holds the supply, the trim pins, a start level for every state capacitor and a node set on
+   every circuit node as parameters. A child process loads the same deck once to list its circuit nodes,
+   and nothing else is taken from it. Every change of condition, code or node set is an `alterparam`
+   followed by `reset`, with the temperature set again by `option temp`.
+2. The first point of a run comes from a 50 ms power-up transient (`uic`, the supply ramped over 10 us so
+   that the start-up kick fires), which gives vdc, vdc_lp and I0. The trim's unit line and the mirror line
+   charge their gates from nanoamperes, so the bias needs tens of milliseconds to settle.
+3. The settling transient then starts from a DC point with the state capacitors held at the levels that
+   the bias gives (.ic on the internal node of each cap_cmim, because the kit's 55 mOhm series resistor
+   lets the outer node follow an internal node that starts at 0 V) and node sets from the power-up
+   transient's end, so the bias does not start again inside it. A settling transient that powered the
+   bias up from 0 V left the low-pass states 0.3 V off after 0.2 s (a scratch run at tt on the work tree),
+   because the low-pass cells carry no current until the bias lines are up.
+4. Newton runs from node sets on the transient's last point. A point reached through gmin stepping,
+   source stepping or the transient op is refused, and so is a point whose core current is not above
+   1 nA, whose vdc is more than 10 mV from the bias levels, or whose ibp is not within 0.5 to 2 times I0
+   (a tenth of the current through the mirror diode's ten units). The transient's end and the point must
+   agree on the bias nodes within 1 mV, which shows that the bias had settled.
+5. A new code or new conditions take their bias levels from the held point reached from the last
+   operating point, so only the first point of a run needs the power-up transient, and a point kept for
+   a code is reused when the trim comes back to it.
 
-If Newton fails after 50 ms of settling, or the bias nodes disagree by more than 1 mV, the transient is
-run again for 0.2 s and then 0.6 s. Two of ten tt mismatch samples needed the longer settling in the
-first channel run on this scheme. At fast_hot, code 8, vdc_lp moved 2.5 mV after 50 ms in the model
-bench's first runs, and the 0.2 s transient settled it.
+The mismatch draws of three devices (the core diode and two devices of the input compressor) are read
+after every reset and must equal those read at the load, so a run of one sample never changes its sample
+(gamma.operating, check_same_draws). If Newton fails after 50 ms of settling, or the bias nodes disagree
+by more than 1 mV, the transient is run again for 0.2 s and then 0.6 s.
+
+A node held by `.ic` carries no node set. With both on the state capacitors and the trim pins, the first
+point of a tone transient from the operating point missed Newton at fast_hot, 50 C and 0.8 V, code 22,
+fell through gmin and source stepping to ngspice's transient op and started the tone from a collapsed
+state, while a plain `op` from the same node sets converged at once. Without the node sets on those nodes
+that first point needs dynamic gmin stepping and lands on the operating point. A transient without `uic`
+holds the .ic nodes during its first point, so the capacitor levels are set to the operating point's own
+values before every tone, and every tone checks that its first point is the operating point.
 
 AC sweeps, `.noise` and the tone transients all start from this point, so the trim reads AC sweeps of the
 test port and the noise row has a figure. The temperature of each analysis is set with `option temp` and
-the supply and trim pins with `alter`, so the deck text is the same at every condition of a run.
+the supply and trim pins by parameters, so the deck text is the same at every condition of a run.
 
 The trim reads AC sweeps
 ------------------------
@@ -90,8 +108,8 @@ The bias state stalled the time step
 
 The first bias-state run started the bias blocks with `uic` at reltol 1e-5, with the trim pins on their
 own sources. At ss with the bcs resistor and capacitor corners the time step collapsed at 0.13 ms on a
-trim pin's branch current. The bias blocks are now powered up through the same 10 us ramp as the startup
-bench, with the pins tied to the rails and reltol 1e-4, which is ample for the vdc and I0 checks.
+trim pin's branch current. The power-up transient of the channel deck ramps the supply over 10 us, as
+the startup bench does, with the trim pins started at their levels by .ic, at the tone benches' reltol.
 
 The 10 Hz output needs a silent transient as its reference
 ----------------------------------------------------------
@@ -143,68 +161,35 @@ The trim mirrors a regenerated unit line
 ---------------------------------------
 
 bias_trim copies about a fifth of the core current with xcopy, an lv pmos of 2/93 um that is as wide as the
-core diode xpa, turns it around in a pair of 30/30 um hv nmos, and feeds it into a diode of 11 hv pmos units
-(xdiode). Every leg is a finger count of that same 12/6 um unit: 28 units fixed (xbase) and 32, 16, 8, 4, 2
-and 1 units switched by trim5 to trim0. The trimmed current is therefore (28 + code)/60 of its mid-code
-value at every corner, and gamma.trim holds that law as 0.528 + 0.01886 code times the core current.
+core diode xpa, turns it around in a pair of 30/30 um hv nmos, and feeds it into a diode of 23 hv pmos units
+(xdiode). Every leg is a finger count of that same 12/6 um unit: 54 units fixed (xbase) and 64, 32, 16, 8,
+4, 2 and 1 units switched by trim6 to trim0. The trimmed current is therefore (54 + code)/118 of its
+mid-code value (code 64) at every corner, and gamma.trim holds that law as (54 + code) times 0.009023 of
+the core current.
 
-.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, the clean-clone CI run named in the README)
+The first landing's law had six bits, (28 + code)/60 of mid-code. Its steps were 1.667% of the mid-code
+current, but a step is 1/(28 + code) of the current at its own code, 3.3% at code 2, where a fast_hot
+sample trimmed (Design review, Review of the landed channel, E2). A step under 2% of the current at its own
+code needs at least 50 fixed units, and a span of the 2.67:1 that the corners and samples used (codes 2 to
+52 of that law, 30 to 80 units) then needs more than the 63 codes of six bits, so a seventh bit was added.
+With 54 fixed units the largest step is 1/54, 1.85% at code 0, and the 23-unit diode puts the units that
+the old codes 2 and 52 used at codes 9 and 113, with about ten codes to spare at each end.
+
+.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, TBD_TRIMLAW_RUN)
    :header-rows: 1
 
    * - Corner
      - Largest step (% of mid-code)
+     - Largest step (% of its own code)
      - Code 0 / mid-code
-     - Code 63 / mid-code
+     - Code 127 / mid-code
      - Mid-code current (nA)
-     - Core current (nA)
-   * - tt
-     - 1.667
-     - 0.467
-     - 1.516
-     - 3.144
-     - 2.778
-   * - slow_cold
-     - 1.667
-     - 0.467
-     - 1.516
-     - 2.102
-     - 1.859
-   * - fast_hot
-     - 1.667
-     - 0.467
-     - 1.516
-     - 4.900
-     - 4.330
+TBD_TRIMLAW_ROWS
 
-The span is 0.47 to 1.52 of mid-code, 3.25:1, against the 2.4:1 that the first cut needed over its corners
-and samples (Design review, Review of the first cut, D4). The mid-code current is 1.13 times the core
-current. The codes that the trim chose in the clean-clone CI run named in the README (extracted
-band-pass, the rest schematic) are listed below, for all ten samples of each corner.
+The codes that the trim chose in TBD_CODES_RUN (extracted band-pass, the rest schematic) are listed
+below, for all ten samples of each corner.
 
-.. list-table:: Trim codes
-   :header-rows: 1
-
-   * - Corner
-     - Bandpass bench
-     - Channel bench, mismatch samples 1 to 10
-     - Codes to spare
-   * - tt
-     - 26
-     - 17, 25, 27, 27, 26, 20, 20, 28, 29, 27
-     - 17 low, 34 high
-   * - slow_cold
-     - 48
-     - 34, 46, 48, 48, 47, 38, 39, 51, 52, 48
-     - 34 low, 11 high
-   * - fast_hot
-     - 8
-     - 2, 7, 8, 9, 8, 4, 4, 10, 10, 9
-     - 2 low, 53 high
-
-Every sample trims inside the range, but fast_hot sample 1 needs code 2, two codes from the end, while 11
-codes are left at slow_cold. The codes used run from 2 to 52 around a middle of 27, five codes below
-mid-code 32; moving the law by five codes would leave seven low and six high. That change is not
-made yet.
+TBD_CODES_TABLE
 
 Two earlier forms failed:
 
@@ -219,7 +204,7 @@ Two earlier forms failed:
 The extra stages raise the band-pass noise at tt from 1.10 to 1.15 pA (bandpass bench at 27 C and 0.7 V,
 schematic, the first-cut trim at code 33 against this trim at code 28).
 
-The trimlaw bench recodes the pins with alter and runs an operating point at each of the 64 codes. From the
+The trimlaw bench recodes the pins with alter and runs an operating point at each of the 128 codes. From the
 zero guess, Newton on the bias blocks sometimes falls through to ngspice's transient operating point, which
 ends on a point that is not a solution (at fast_hot code 2 it left 23 nA in xcopy and 5 pA in xnd). The
 bench therefore gives every node of the chain a guess near the running state, allows 2000 Newton
@@ -229,9 +214,9 @@ from the zero guess, lands in the transient operating point at tt samples 2, 7, 
 samples 2, 7 and 9. Over all 64 codes of the bias blocks alone at tt, these seeds fall through 74 times
 with this trim and 32 times (seed 9 only) with the first-cut trim. Node sets, 2000 Newton iterations, a
 smaller turnaround, a 1:1 copy and narrower units did not remove it. The channel benches therefore no
-longer take the bias state from an operating point: gamma.bench reads vdc, vdc_lp and I0 of the bias
-blocks alone 30 ms after a power-up transient (bias_state), and in the clean-clone CI run named in the
-README every mismatch sample of every corner finished. The trimlaw bench keeps its guesses and its
+longer take the bias state from an operating point of the bias blocks: they take it from a power-up
+transient of the whole deck, or from a held point reached from the last operating point (The DC operating
+point falls into a collapsed state, above). The trimlaw bench keeps its guesses and its
 2000 iterations; at some codes its operating point still goes through gmin stepping, which it accepts
 because it checks the core current at every code.
 
