@@ -17,9 +17,11 @@ xexpt vdd gnd vbpo vdc vbn ibp exp_expander
 xsq vdd gnd vbpo ix vdc vbn vlpin squarer
 
 * low-pass compressor, pedestal and low-pass
-* Its compensation capacitor sets the follower's crossover at 465 to 1045 Hz with 50.6 deg of phase margin at
-* the least. A larger one slows the follower so that it rectifies the squarer's 100 Hz ripple and lifts the energy output.
-xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.5u lexp=50u wfb=6u lfb=5u wsink=4u lsink=40u win=4u wcomp=22u
+* The follower's reference device and sink are four I0_lp units, which lets it hold its shared source against the
+* squarer's 100 Hz ripple behind a 28/28 um compensation capacitor with 57 deg of phase margin at the least. With
+* one unit, or a larger capacitor, the source follows the ripple and the compressor rectifies it, which lifts the
+* energy output.
+xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.5u lexp=50u wfb=6u lfb=5u wsink=4u lsink=40u win=4u wcomp=28u units=4
 * pedestal, four I0_lp units (111 pA), keeps LOG_lp class A under a negative squarer offset
 xped0 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
 xped1 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u
