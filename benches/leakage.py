@@ -92,9 +92,11 @@ def main():
     gated = [device for device in devices if device[3].startswith(LEVELS) or device[3] in NODES]
     if not gated:
         raise LeakageError("no transistor has its gate on the I0_lp level")
-    channel.probes = tuple(gate_vector(path, kind) for path, kind, *_ in gated)
-
-    state = channel.settle(temp, vdd, trim.MID_CODE)
+    # Save them for one more operating point only, because with these vectors saved in the settling transients
+    # ngspice returned a garbled vector name
+    channel.settle(temp, vdd, trim.MID_CODE)
+    channel.session.run("save " + " ".join(gate_vector(path, kind) for path, kind, *_ in gated))
+    state = channel.operating_point()
     nodes = judged_nodes(devices, state)
     leaks = node_leaks(devices, nodes, state)
     progress(f"leakage: {len(gated)} gates on {len(nodes)} nodes at {temp} C, {vdd} V")
