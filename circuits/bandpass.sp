@@ -24,13 +24,18 @@ xc2_02 v2 gnd cap_cmim w=48.2u l=48.2u
 xc2_03 v2 gnd cap_cmim w=48.2u l=48.2u
 
 * first integrator: input, damping and feedback from the second
+* Q is sqrt(C1/C2) sqrt(I_fb I_fw)/I_n0 at DC, and the lag of the xfw mirror with the LOG input pole adds
+* about 10% to it at 50 Hz. The feedback cell's tail is therefore cut to 0.84 I0, which brings Q back to 2
+* and keeps the second state's DC level above its class-A edge. Cutting I_n0 instead raised the THD.
 xin  vdd gnd v1 vin v1 vbn eminus
-xfb  vdd gnd v1 v2 v1 vbn eplus
+xfb  vdd gnd v1 v2 v1 vbn eplus wsink=8.4u   ; 0.84 of an I0 unit
 xdmp vdd gnd v1 vdc v1 vbn eminus
-xn0  v1 vbp vdd vdd sg13_hv_pmos w=14u l=7u   ; I0 source that sets the damping
+xn0  v1 vbp vdd vdd sg13_hv_pmos w=28.9u l=14u   ; I0 from the 14/7 um xdp line, 405 um2 for 0.6% sigma
 
 * second integrator
-xfw  vdd gnd v2 v1 v2 vbn eminus
+* Of the three E- mirrors only that of xfw sets Q, by the root of its gain, so only it is enlarged.
+* The mirrors of xin and xdmp stay small because their lag bends the response away from a biquad.
+xfw  vdd gnd v2 v1 v2 vbn eminus wmir=40u lmir=4u   ; 160 um2 each, 2.2% sigma of gain
 xref vdd gnd v2 vdc v2 vbn eplus
 
 .ends bandpass

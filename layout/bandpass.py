@@ -25,11 +25,22 @@ SIZES = {
         "xn1": ("nmosHV", "10u", "10u"),
     },
     "bandpass": {
-        "xn0": ("pmosHV", "14u", "7u"),
+        "xn0": ("pmosHV", "28.9u", "14u"),
         "unit": ("cmim", "48.2u", "48.2u"),
     },
     "ties": {
         "ptap": ("ptap1", "1u", "1u"),
+    },
+}
+
+# Instances that override their cell's sizes in the band-pass netlist
+INSTANCE_SIZES = {
+    "xfb": {
+        "xn1": ("nmosHV", "8.4u", "10u"),
+    },
+    "xfw": {
+        "xn2": ("nmosHV", "40u", "4u"),
+        "xn3": ("nmosHV", "40u", "4u"),
     },
 }
 
@@ -154,7 +165,7 @@ def draw_pcells(drawing):
     kit = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     environment["KLAYOUT_PATH"] = str(kit)
     wanted = {}
-    for group in SIZES.values():
+    for group in [*SIZES.values(), *INSTANCE_SIZES.values()]:
         for device, width, length in group.values():
             name = f"{device}_w{width}_l{length}".replace(".", "p")
             wanted[(device, width, length)] = name
@@ -172,6 +183,13 @@ def draw_pcells(drawing):
     for group, members in SIZES.items():
         for role, size in members.items():
             drawing.devices[f"{group}.{role}"] = made[size]
+
+    # Give each E cell instance its own set, its cell's sizes unless it overrides them
+    for name, kind, *_ in CELLS:
+        if kind in SIZES:
+            for role, size in SIZES[kind].items():
+                drawing.devices[f"{name}.{role}"] = made[INSTANCE_SIZES.get(name, {}).get(role, size)]
+
     # Well ties: a short one, and one as tall as each feedback pmos so that none of its P+ lies 20 um from a tie
     drawing.devices["ties.ntap"] = well_tie(drawing, "ntap_l1", 1.0)
     for kind in ("eminus", "eplus"):
@@ -254,21 +272,21 @@ class Slice:
             self.drawing.vwire("m2", x, low - 0.2, high + 0.2)
 
 
-def cell_width(drawing, kind):
-    """Width of a cell's devices, from its left device edge to its right one."""
+def cell_width(drawing, name, kind):
+    """Width of an instance's devices, from its left device edge to its right one."""
     if kind == "source":
         return drawing.devices["bandpass.xn0"].x1
-    device = {role: drawing.devices[f"{kind}.{role}"] for role in SIZES[kind]}
+    device = {role: drawing.devices[f"{name}.{role}"] for role in SIZES[kind]}
     width = max(device["xp1"].x1, device["xp2"].x1, device["xp3"].x1 + 2.0, device["xn1"].x1)
     if "xn2" in device:
         width = max(width, device["xn2"].x1 + 0.6 + device["xn3"].x1)
     return width
 
 
-def e_cell(drawing, kind, left, base, nets, bus_y):
+def e_cell(drawing, name, kind, left, base, nets, bus_y):
     """One E+ or E- cell: feedback pmos, the matched exponential pair, the sink and the E- mirror."""
     sizes = SIZES[kind]
-    right = left + cell_width(drawing, kind)
+    right = left + cell_width(drawing, name, kind)
     columns = {"s": left - 1, "vm": left - 2, "vp": left - 3, "vbn": left - 4, "gnd": left - 5,
                "m": right + 1, "d": right + 2, "out": right + 3, "vdd": right + 4}
     wires = Slice(drawing, columns)
@@ -278,13 +296,13 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
 
     # Mirror pair, sources on the left as drawn, tied down to a substrate tie below them
     if "xn2" in sizes:
-        mirror = drawing.devices[f"{kind}.xn2"]
+        mirror = drawing.devices[f"{name}.xn2"]
         gap = 0.6
         middle = left + mirror.x1 + gap / 2
         tie = drawing.place("ties.ptap", middle - 0.5, y)
         y += 2.6
-        xn2 = drawing.place(f"{kind}.xn2", left, y)
-        xn3 = drawing.place(f"{kind}.xn3", left + mirror.x1 + gap, y)
+        xn2 = drawing.place(f"{name}.xn2", left, y)
+        xn3 = drawing.place(f"{name}.xn3", left + mirror.x1 + gap, y)
         for device in (xn2, xn3):
             drawing.rect("m1", device.strip_left, tie.middle, device.strip_left + 0.16, device.bottom + 0.1)
         drawing.rect("m1", columns["gnd"] - 0.15, tie.middle - 0.15, xn3.strip_left + 0.16, tie.middle + 0.15)
@@ -300,7 +318,7 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
         y += 2.0
 
     # Sink with its substrate tie on the left
-    xn1 = drawing.place(f"{kind}.xn1", left, y)
+    xn1 = drawing.place(f"{name}.xn1", left, y)
     bar_y, start, stop = gate_contact(drawing, xn1, "below")
     wires.bar("vbn", bar_y, start, stop)
     drawing.place("ties.ptap", left - 2.3, xn1.middle - 0.5)
@@ -310,14 +328,14 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     y = xn1.top + 3.0
 
     # Exponential pair in one well on the shared source, with the well tie between them
-    xp1 = drawing.place(f"{kind}.xp1", left, y)
+    xp1 = drawing.place(f"{name}.xp1", left, y)
     bar_y, start, stop = gate_contact(drawing, xp1, "below")
     wires.bar("vp", bar_y, start, stop)
     wires.strip("s", xp1, "left")
     wires.strip("d", xp1, "right")
     ntap = drawing.place("ties.ntap", left + (xp1.right_edge - xp1.left_edge) / 2 - 0.5, xp1.top + 1.0)
     wires.strip("s", ntap, "left")
-    xp2 = drawing.place(f"{kind}.xp2", left, xp1.top + 3.0)
+    xp2 = drawing.place(f"{name}.xp2", left, xp1.top + 3.0)
     bar_y, start, stop = gate_contact(drawing, xp2, "above")
     wires.bar("vm", bar_y, start, stop)
     wires.strip("s", xp2, "left")
@@ -326,7 +344,7 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
     drawing.rect("nwell", left - 0.31, xp1.bottom - 0.31, well_right, xp2.top + 0.31)
 
     # Feedback device in its own well on vdd
-    xp3 = drawing.place(f"{kind}.xp3", left, xp2.top + 4.0)
+    xp3 = drawing.place(f"{name}.xp3", left, xp2.top + 4.0)
     bar_y, start, stop = gate_contact(drawing, xp3, "below")
     wires.bar("d", bar_y, start, stop)
     wires.strip("s", xp3, "left")
@@ -345,7 +363,7 @@ def e_cell(drawing, kind, left, base, nets, bus_y):
 
 def source_cell(drawing, left, base, bus_y):
     """The hv pmos I0 source that sets the damping, with its well tie on the left."""
-    right = left + cell_width(drawing, "source")
+    right = left + cell_width(drawing, "xn0", "source")
     columns = {"vdd": left - 4, "vbp": left - 5, "v1": right + 1}
     wires = Slice(drawing, columns)
     xn0 = drawing.place("bandpass.xn0", left, base + 2.0)
@@ -434,7 +452,8 @@ def main():
     base = bus_y["vdd"] + 1.5
 
     # Cells side by side, centred over the array, with five track pitches on the left and up to four on the right
-    spans = [5.15 + cell_width(drawing, kind) + (1.15 if kind == "source" else 4.15) for _, kind, *_ in CELLS]
+    spans = [5.15 + cell_width(drawing, name, kind) + (1.15 if kind == "source" else 4.15)
+             for name, kind, *_ in CELLS]
     gap = 2.0
     start = middle - (sum(spans) + gap * (len(spans) - 1)) / 2
     x = start
@@ -444,7 +463,7 @@ def main():
         if kind == "source":
             source_cell(drawing, left, base, bus_y)
         else:
-            e_cell(drawing, kind, left, base, (vp, vm, out), bus_y)
+            e_cell(drawing, name, kind, left, base, (vp, vm, out), bus_y)
         x += span + gap
     stop = x - gap
 
