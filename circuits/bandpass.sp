@@ -24,9 +24,10 @@ xc2_02 v2 gnd cap_cmim w=48.2u l=48.2u
 xc2_03 v2 gnd cap_cmim w=48.2u l=48.2u
 
 * first integrator: input, damping and feedback from the second
-* Q is sqrt(C1/C2) sqrt(I_fb I_fw)/I_n0 at DC, and the lag of the xfw mirror with the LOG input pole adds
-* about 10% to it at 50 Hz. The feedback cell's tail is therefore cut to 0.84 I0, which brings Q back to 2
-* and keeps the second state's DC level above its class-A edge. Cutting I_n0 instead raised the THD.
+* Q is sqrt(C1/C2) sqrt(I_fb I_fw)/I_n0 at DC, and the lag of the xfw mirror and the LOG input pole add
+* about 9% to it at 50 Hz. The tail of xfb is therefore 0.84 I0, which brings Q back to 2 and lifts the
+* second state's DC level away from the class-A edge. A larger damping current did the same for Q but
+* raised the THD above 1%.
 xin  vdd gnd v1 vin v1 vbn eminus
 xfb  vdd gnd v1 v2 v1 vbn eplus wsink=8.4u   ; 0.84 of an I0 unit
 xdmp vdd gnd v1 vdc v1 vbn eminus
