@@ -113,9 +113,10 @@ def state_capacitors(text, levels=("bandpass", "lowpass")):
 
 
 def _list_nodes(deck):
-    """Circuit node names of a deck, from a 2 ps transient of it (run in a child process)."""
+    """Circuit node names of a deck, from an operating point of it, whatever state it lands in (run in a child
+    process). A short transient stalled on the floating output pins of the band-pass fixture."""
     session = Session(deck)
-    session.analysis("tran 1p 2p 0 1p uic", stop=2e-12)
+    session.analysis("op")
     plot = session.engine.current_plot()
     return [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
 
