@@ -38,12 +38,17 @@ xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
 xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
 xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u ng=1   ; low-power PMOS unit, 245 um2 for 0.29 mV sigma VT, W/L 0.2 for headroom
 
-* Stack the common-mode level at I0 under vx
-xpvdc vdc vdc vx vx sg13_lv_pmos w=2u l=20u ng=1           ; same exponential unit as the core, own well
-xnvdc vdc vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1        ; one I0 unit leg
+* Stack the filtered common-mode level under vx
+* The diode runs at I0/5 and drives 20 pF, a pole near 15 Hz that keeps the core's and the mirrors' noise
+* off the band-pass reference. The lv gates on vdc leak 1 to 4 pA into this node, which lifts vdc by 1 to 3 mV.
+xpvdc1 vdc vdc vx vx sg13_lv_pmos w=0.5u l=65u ng=1        ; two units, each a tenth of the W/L of the 2/20 um unit less its narrow-width gain
+xpvdc2 vdc vdc vx vx sg13_lv_pmos w=0.5u l=65u ng=1
+xnvdc1 vdc vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1     ; two low-power NMOS legs
+xnvdc2 vdc vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
+xcdc vdc gnd cap_cmim w=115u l=115u                        ; 20 pF
 
 * Stack the low-power common-mode level at I0/10 under vx
-xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of xpvdc
+xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of the 2/20 um unit
 xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
 
 * Estimate wire loads
