@@ -40,8 +40,9 @@ xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u ng=1   ; low-power PMOS unit
 
 * Stack the filtered common-mode level under vx
 * The diode runs at I0/5 and drives 20 pF, a pole near 15 Hz that keeps the core's and the mirrors' noise
-* off the band-pass reference. The lv gates on vdc leak 1 to 4 pA into this node, which lifts vdc by 1 to 3 mV.
-xpvdc1 vdc vdc vx vx sg13_lv_pmos w=0.5u l=65u ng=1        ; two units, each a tenth of the W/L of the 2/20 um unit less its narrow-width gain
+* off the band-pass reference. The lv gates on vdc leak 1 to 4 pA into this node, so in the channel vdc sits
+* up to 6 mV above the bias blocks alone.
+xpvdc1 vdc vdc vx vx sg13_lv_pmos w=0.5u l=65u ng=1        ; I0/10 each, 65 rather than 50 um to cancel the narrow-width gain, so vdc keeps its I0 level
 xpvdc2 vdc vdc vx vx sg13_lv_pmos w=0.5u l=65u ng=1
 xnvdc1 vdc vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1     ; two low-power NMOS legs
 xnvdc2 vdc vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
