@@ -25,11 +25,11 @@ xc2_03 v2 gnd cap_cmim w=48.2u l=48.2u
 
 * first integrator: input, damping and feedback from the second
 * Q is sqrt(C1/C2) sqrt(I_fb I_fw)/I_n0 at DC, and the lag of the xfw mirror and the LOG input pole add
-* about 9% to it at 50 Hz. The tail of xfb is therefore 0.84 I0, which brings Q back to 2 and lifts the
-* second state's DC level away from the class-A edge. A larger damping current did the same for Q but
-* raised the THD above 1%.
+* about 9% to it at 50 Hz, less the 4% that the filtered vdc line takes off. The tail of xfb is therefore
+* 0.90 I0, which brings Q back to 2 and lifts the second state's DC level away from the class-A edge. A
+* larger damping current did the same for Q but raised the THD above 1%.
 xin  vdd gnd v1 vin v1 vbn eminus
-xfb  vdd gnd v1 v2 v1 vbn eplus wsink=8.4u   ; 0.84 of an I0 unit
+xfb  vdd gnd v1 v2 v1 vbn eplus wsink=9u   ; 0.90 of an I0 unit
 xdmp vdd gnd v1 vdc v1 vbn eminus
 xn0  v1 vbp vdd vdd sg13_hv_pmos w=28.9u l=14u   ; I0 from the 14/7 um xdp line, 405 um2 for 0.6% sigma
 

@@ -16,8 +16,16 @@ xdn9 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
 xdn10 vbn vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
 
 * Turn I0 into the PMOS line
-xnvbp vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1        ; one I0 unit leg
-xdp vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1           ; PMOS I0 unit, W/L 2 so its VSG leaves xnvbp 4 UT at ss, 0 C, 0.65 V
+* Four units average the turnaround's mismatch, which sets the band-pass damping source xn0 and with it Q:
+* one unit of each gave about 2.4% of Q's sigma.
+xnvbp1 vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1       ; I0 unit legs
+xnvbp2 vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xnvbp3 vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xnvbp4 vbp vbn gnd gnd sg13_hv_nmos w=10u l=10u ng=1
+xdp1 vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1          ; PMOS I0 units, W/L 2 so their VSG leaves xnvbp 4 UT at ss, 0 C, 0.65 V
+xdp2 vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1
+xdp3 vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1
+xdp4 vbp vbp vdd vdd sg13_hv_pmos w=14u l=7u ng=1
 
 * Divide I0 by 10 into the low-power NMOS line
 * Every I0_lp leg is this 4/40 um unit (W/L of the old 0.5/5 um). Its sigma VT is 0.55 mV, 1.6% of I0_lp, against 12.5% at 2.5 um2.

@@ -33,8 +33,9 @@ SETTLE = (0.05, 0.2, 0.6)
 SETTLE_STEP = 100e-6
 
 # A transient of the whole deck gives the bias levels at a new condition or code. The trim's unit line and
-# the mirror line charge their gates from nanoamperes, so the bias takes tens of milliseconds to settle.
-BIAS_TIME = 50e-3
+# the mirror line charge their gates from nanoamperes, and vdc has a 20 pF filter, so the bias takes tens of
+# milliseconds to settle (vdc within 1 mV in 60 ms at slow_cold).
+BIAS_TIME = 80e-3
 DEFAULT_LEVEL = 0.35
 
 # Trim sweeps of the test port
@@ -113,12 +114,21 @@ def state_capacitors(text, levels=("bandpass", "lowpass")):
 
 
 def _list_nodes(deck):
-    """Circuit node names of a deck, from an operating point of it, whatever state it lands in (run in a child
-    process). A short transient stalled on the floating output pins of the band-pass fixture."""
+    """Circuit node names of a deck, from an operating point of it (run in a child process).
+
+    Only the names are kept, so a point that ngspice reached with warnings, or through its fallbacks, still
+    serves. A short transient stalled on the floating output pins of the band-pass fixture.
+    """
     session = Session(deck)
-    session.analysis("op")
+    before = set(session.engine.plots())
+    session.engine.command("op")
     plot = session.engine.current_plot()
-    return [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
+    if not plot or plot in before:
+        raise SimulationError("the node listing's operating point made no plot")
+    names = [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
+    if not names:
+        raise SimulationError("the node listing's operating point holds no circuit node")
+    return names
 
 
 class Channel:
@@ -315,14 +325,22 @@ class Channel:
         """
         self.temp, self.vdd, self.code = temp, vdd, code
         self.load()
-        try:
-            if self.state is None:
-                raise OperatingPointError("no operating point yet")
-            self.expected, start = self._bias_from_point(self.state)
-        except (OperatingPointError, SimulationError) as error:
-            if self.state is not None:
+        source = self.state
+        for attempt in range(2):
+            # The first point of a run, or one whose held point missed, starts from a power-up transient. Its
+            # end does not give the DC bias levels, since vdc slews on its filter capacitor for up to 0.2 s at
+            # slow_cold, so the held point follows it too.
+            if source is None:
+                self.expected, source = self._bias_from_power_up()
+                self.levels = self._capacitor_levels()
+            try:
+                self.expected, start = self._bias_from_point(source)
+                break
+            except (OperatingPointError, SimulationError) as error:
+                if attempt == 1:
+                    raise
                 progress(f"{self.name}: power-up transient for the bias ({error})")
-            self.expected, start = self._bias_from_power_up()
+                source = None
         self.levels = self._capacitor_levels()
         for attempt, length in enumerate(SETTLE, start=1):
             # Settle from the capacitor levels

@@ -36,7 +36,7 @@ SIZES = {
 # Instances that override their cell's sizes in the band-pass netlist
 INSTANCE_SIZES = {
     "xfb": {
-        "xn1": ("nmosHV", "8.4u", "10u"),
+        "xn1": ("nmosHV", "9u", "10u"),
     },
     "xfw": {
         "xn2": ("nmosHV", "40u", "4u"),
