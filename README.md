@@ -86,20 +86,31 @@ model records in doc/records.rst, and the times of every bench in doc/bench_time
 
 ## Commands
 
-The test command builds what is built from source (the Verilog-A model and the band-pass layout), runs
-the tests, prints the open list, and runs the whole sign-off on every configuration in signoff/
-(`signoff/gamma_channel.toml`, the channel, and `signoff/bandpass.toml`, the drawn band-pass):
+The Makefile builds its own Python virtual environment in build/venv from the system's python3 and the
+pinned packages of requirements.txt, and puts it first on PATH for every target, so that the bench commands
+that signoff runs use it too. Nothing is installed into the system's Python.
+
+The test command builds what is built from source (the virtual environment, the Verilog-A model and the
+band-pass layout), runs the tests, prints the open list, and runs the whole sign-off on every
+configuration in signoff/ (`signoff/gamma_channel.toml`, the channel, and `signoff/bandpass.toml`, the drawn
+band-pass):
 
     make check
 
 The main job, the nominal channel at tt on 100 pA and 50 pA, 50 Hz tones, shows each stage as it runs
 (operating points, trim sweeps, tones) and prints the trim code, f0 before and after trim, the zero-input
-output and the settled outputs, in 108 s on one core (a single `make channel` run on the work tree)
-and 137 s inside the CI run of commit 4acbdcf. It draws the band-pass first and
-simulates it from its extraction. Like every `signoff sim`, it exits non-zero while a row that it judges
-is missed, which today is ref_offset:
+output and the settled outputs. It draws the band-pass first and simulates it from its extraction. Like
+every `signoff sim`, it exits non-zero while a row that it judges is missed:
 
     make channel
+
+Both commands run from a fresh clone on a machine that has the tools below, with an empty HOME and a PATH
+that holds only the system's folders and signoff's:
+
+    env -i HOME="$(mktemp -d)" PATH="$(dirname "$(command -v signoff)"):$(getconf PATH)" PDK_ROOT=/opt/pdk make check
+
+CI runs `.ci/run`, which installs Debian's make and python3-venv where they are missing, checks that the
+tools are present and calls `make check`.
 
 Other targets:
 
@@ -113,6 +124,7 @@ Other targets:
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make records` | the long records with the model at one corner, with transistor points (doc/records.rst) |
 | `make powerup` | power-up from every node at 0 V on transistors at each corner (doc/datasheet.md) |
+| `make startup-samples` | the start-up bench at both ramps over ten mismatch samples at each corner (doc/design_notes.rst) |
 | `make plots` | the datasheet's plots from a named whole run and a named records run |
 
 The channel has no logic, so it has no logic bench, no Icarus reset test and no OpenROAD flow, and
@@ -121,11 +133,11 @@ output belongs to later work.
 
 ## Tools
 
-The project needs ngspice 45 with libngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with the
-packages in requirements.txt (gdstk for the layout), KLayout, Magic and Netgen for the drawn band-pass's
-DRC, extraction and LVS, OpenVAF for the Verilog-A model, and `signoff`, the machine's sign-off command,
-which runs every check of the sign-off. `.ci/run` installs the Python packages, checks that the tools are
-present, and calls `make check`.
+The project needs ngspice 45 with libngspice, the IHP SG13G2 PDK under `PDK_ROOT`, python3 (3.11 or
+3.13) with its venv module, the packages in requirements.txt (gdstk for the layout), which the Makefile
+installs into build/venv, KLayout, Magic and Netgen for the drawn band-pass's DRC, extraction and LVS,
+OpenVAF for the Verilog-A model, and `signoff`, the machine's sign-off command, which runs every check of
+the sign-off.
 
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, which lists every row not yet met and every part not yet built.
