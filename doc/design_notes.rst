@@ -142,13 +142,27 @@ step by 14% and a 1 us step by 7%, so it scatters with the step rather than conv
 bench runs its 10 Hz pair at reltol 1e-5, and the floor of the 10 Hz output stays open (signoff/pending,
 floor_selectivity).
 
-Small gates on the low-pass nodes latch the low-pass
-----------------------------------------------------
+Small gates on the low-pass nodes latched the low-pass
+------------------------------------------------------
 
 Shrinking the low-pass exponential devices from 0.5/50 um to 0.15/15 um, to cut thin-oxide gate leakage on
 the 30 pA nodes, left the low-pass output at 0.11 V with 15 nA at iout, and the state held through a 0.3 s
-transient at tt. The 0.5/50 um devices were restored. Gate leakage on the I0_lp nodes is still to be
-measured at ff, 50 C and 0.8 V.
+transient at tt. The 0.5/50 um devices were restored at the time. The cause was the bench, not the
+circuit: the settling transient started the bias lines from 0 V under preset state capacitors, the squarer
+pulled vlpin to 0 V meanwhile, and the low-pass was left far from its state when the bias came up. With the
+settling transient started from a held DC point (The DC operating point falls into a collapsed state,
+above) the same small devices settle at every corner.
+
+The leakage bench (benches/leakage.py, row leak_lp at most 0.3 pA, 1% of I0_lp) sums the gate current
+that PSP reports (ige, checked against a series source on a 2/20 um and a 0.5/50 um lv pmos at ff and
+50 C: 51.34 against 51.34 pA and 0.642 against 0.643 pA) over every gate on every node of LOG_lp, the
+low-pass and EXP_out. With the 0.5/50 um pairs it read 2.47 pA at fast_hot on vlpo (vlpin 2.00 pA, v1
+0.73 pA). Pairs of 0.5/10 um leaked 0.25 pA at fast_hot but left an E+ output 2.9 UT of VSD at fast_hot,
+50 C and 0.65 V, because their higher W/L lowers the VSG that sets that VSD. Pairs of 0.15/15 um keep
+W/L at 0.01 on a tenth of the gate area and read 0.088, 0.039 and 0.165 pA at tt, slow_cold and fast_hot
+(leakage bench, schematic, work-tree runs). At 2.25 um2 a pair has a sigma VT of about 1.5 mV, so the
+zero-input output spreads more over the samples (The reference output misses the zero-input output,
+below).
 
 Narrow devices do not scale by width
 ------------------------------------
@@ -369,9 +383,24 @@ The fix is a 22/22 um capacitor, which the loops bench ranks as follows at mid-c
      - not run
      - 35.5 at tt
 
-A smaller capacitor tracks the ripple better but loses phase margin, as the table shows. The 22/22 um capacitor keeps 50.6 deg at fast_hot and leaves a ripple error of
-about 3% at slow_cold, which the model bench sees as part of its error (Behavioural model, in the datasheet). The planted fault tests/faults/lowpass_compensation_too_large.patch puts the 40/40 um
-capacitor of the squarer's compressor here, and the model bench catches it.
+A smaller capacitor tracks the ripple better but loses phase margin, as the table shows. The 22/22 um
+capacitor kept 50.6 deg at fast_hot and left a ripple error of about 3% at slow_cold.
+
+The trade was then moved by giving the follower more current rather than less capacitance. Its reference
+device and sink are now four fingers of the I0_lp unit (log_compressor, units = 4) behind a 28/28 um
+capacitor, and it crosses over at 821 Hz with 82.2, 83.0 and 81.4 deg at tt, slow_cold and fast_hot (loops
+bench, schematic, work-tree runs), so the weakest loop of the channel is no longer in the low-pass path.
+Two attempts came first (work-tree runs on the 0.5/50 um pairs):
+
+- A 12/12 um lead capacitor from d to s with an 18/18 um compensation capacitor lifted the margins to
+  59.0 to 60.7 deg, but the model bench at tt read 2.76% against 2.46%, because the lead adds an in-phase
+  conductance at the shared source and the compressor rectifies more. Not taken.
+- Four units behind 28/28 um, taken: the weakest loop read 57.0 to 59.6 deg, the model bench 0.20%, 1.79%
+  and 3.15% at tt, slow_cold and fast_hot.
+
+The planted fault tests/faults/lowpass_compensation_too_large.patch gives LOG_lp the squarer compressor's
+settings, one unit and a 40/40 um capacitor. Its follower then crosses over near 270 Hz, rectifies the
+ripple, and the model bench read 20.6% at tt on a patched copy.
 
 The kit's well tie isolated the wells of the drawn band-pass
 ------------------------------------------------------------
@@ -450,3 +479,107 @@ The next attempt, after the whole specification is built, is therefore in the I0
 cells with one size of mirror and feedback device, or a reference taken through a replica LOG and EXP
 pair of the same kind, and exponential devices of the I0_lp level large enough for 0.5% pairs, with the
 loops, start-up and settling of the low-pass checked again. The row stays in signoff/pending.
+
+The band-pass noise came through the vdc line
+---------------------------------------------
+
+The noise bench ranked the bias core's devices first, 42 to 59% of the band-pass output noise (doc/noise.rst
+of the last landing), which looked like the core's flicker noise riding on every copy of I0. Three scratch
+runs of the band-pass bench's own method at tt, code 26 of the six-bit trim, showed otherwise:
+
+- core devices of four times the area: 1.10 to 0.99 pA rms
+- 1 nF on vx: 0.76 pA
+- a capacitor on vdc: 0.667 pA with 1 nF, 0.668 with 300 pF, 0.681 with 100 pF, 0.792 with 30 pF and
+  0.985 with 10 pF
+
+So most of the core's noise reaches ibp through the vdc reference of the compressor, the damping cell and
+the expanders, by way of vx and the vdc replica, and not through the copies of I0. The vbpc line cannot be
+filtered, because xcopy's thin-oxide gate leaks 2.3 to 17 pA and any useful series resistor would move I0
+by several percent, and vbn cannot take a series element without a change of ports.
+
+bias_mirrors now makes vdc from two 0.5/65 um lv pmos diodes at I0/10 each, fed from the I0_lp line, with
+a 20 pF cap_cmim to ground, a pole near 15 Hz (1/gm of about 540 MOhm). The 65 um length cancels the
+narrow-width gain, so vdc keeps its I0 level. The core's nmos mirror and Vx leg went from 10/5 to 40/20 um
+(W/L 2 kept) for flicker noise and supply rejection, and xrx to 173 strips so that vx stays at 5 UT with
+the smaller replica current. In the work-tree runs of that change (bandpass bench, extracted band-pass)
+the noise read 0.690, 0.652 and 0.807 pA at tt, slow_cold and fast_hot and 0.806 pA at slow_cold, 50 C and
+0.65 V, against 1.100, 1.161, 1.098 and 1.406 pA before, and the bias blocks carried 18.7% of it at tt.
+
+The filter has two costs. The gates on vdc leak 1 to 4 pA into a 540 MOhm node, which lifts vdc 3 to 6 mV
+above the bias blocks alone, and vdc settles slowly after power-up: within 1 mV in 60 ms at slow_cold for
+the bias blocks alone, and in about 0.2 s in the whole channel, where it swings high on its capacitor while
+the I0_lp sinks are still off and then slews down at I0/5. The benches therefore take the bias levels from
+a held DC point and not from the power-up transient's end.
+
+Q rose with the mirror lag
+--------------------------
+
+Q read 2.106 on the schematic and 2.135 drawn. At DC, Q is sqrt(C1/C2) sqrt(I_fb I_fw)/I_n0, which predicts
+each mismatch sample's Q within 0.2 to 0.4%, and only xfw's mirror enters it. At 50 Hz the fit of ibp
+against the input current adds the rest (scratch runs on the schematic, tt, code 26 of the six-bit trim):
+
+.. list-table:: Sources of the excess Q
+   :header-rows: 1
+
+   * - Cause
+     - Effect on Q
+   * - input pole of the LOG compressor (a fit to ibp against vin reads 2.069)
+     - +1.8%
+   * - lag of the E- mirrors, all of it from xfw's (ideal mirrors read 2.066)
+     - +1.9%
+   * - EXP stage (a fit to v1 against vin reads 2.059)
+     - +0.5%
+   * - the rest of the core at 50 Hz (the same core with ten times the capacitors reads 1.968)
+     - about +2.6%
+   * - drain-voltage gain of the 20/2 um mirror (xn3 over xn2, 1.0044)
+     - +0.2%
+
+A larger xfw mirror raises Q by about 0.03 for each 100 fF on its gate node (30/3 um gave 2.144, 40/4 um
+2.200), and larger mirrors in xin and xdmp bend the response away from a biquad until the trim's fit
+refuses it (a residual of 4.98% against the 5% limit with 40/4 um in all three). So only xfw's mirror is
+40/4 um (160 um2 a device, 2.2% sigma of gain), the damping source xn0 is 28.9/14 um, and Q is centred by
+the tail of xfb, now 0.90 I0. A larger damping current (1.09 I0) centred Q too but raised the THD above
+1% (1.058% at tt). The pmos turnaround of bias_mirrors that feeds xn0 was one unit and gave about 2.4% of
+Q's sigma, so it is four now.
+
+In the work-tree runs at tt (extracted band-pass) Q reads 1.9985 in the channel and 2.008 to 2.035 on the
+drawn band-pass alone over the three corners, with THD 0.16%. Over the ten tt samples of the channel bench
+Q spans 1.854 to 2.066 (sigma 3.5%); over mismatch the measured ln Q moves 1.13 times the DC ratio's, so
+the lag that is compensated also widens the spread a little.
+
+f0 drifts mainly with temperature
+---------------------------------
+
+f0_fixed_code read 46.03 to 53.89 Hz (limits 45 and 55 Hz) in the CI run of commit 47a381f. Split at the
+trimmed code with the bandpass bench at 27 C over 0.65 to 0.8 V and at 0.7 V over 0 to 50 C (extracted
+band-pass, work-tree runs before and after the bias change above):
+
+.. list-table:: Drift of f0 at the trimmed code
+   :header-rows: 1
+
+   * - Corner
+     - Supply part, 0.65 to 0.8 V, before
+     - after
+     - Temperature part, 0 to 50 C, before
+     - after
+   * - tt
+     - +1.54%
+     - +1.15%
+     - +13.80%
+     - +13.52%
+   * - slow_cold
+     - +1.58%
+     - +1.20%
+     - +13.84%
+     - +13.52%
+   * - fast_hot
+     - +1.65%
+     - +1.23%
+     - +13.74%
+     - +13.50%
+
+The temperature part is rhigh's TC1 and cannot be cut in the core, since f0 goes as ln(K)/R. The 40/20 um
+core mirror cut the core's own supply term from 0.63% to 0.25% of I0 over the supply range at tt. Ideal
+cascodes on xna and xpb in a scratch run took it only to 0.12%, so none were added. What is left comes from
+xcopy in bias_trim, whose drain follows vdd (about 0.25% of I0), and from the band-pass E cells' I0 sinks,
+whose drains track vdd (about 0.65%).
