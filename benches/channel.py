@@ -11,9 +11,13 @@ from gamma.session import SimulationError
 TONE = 0.3
 PERIODS = 5
 
+# The LOG_lp diode carries I0_lp, the pedestal and the squarer's output, so its zero-input current shows
+# that the compressor stays class A under the squarer's offset
+LP_DIODE = "@n.xdut.xloglp.xp2.nsg13_lv_pmos[ids]"
+
 
 def main():
-    channel, result = trimmed_channel("channel")
+    channel, result = trimmed_channel("channel", probes=(LP_DIODE,))
     report("trim_code", result.code)
     report("trim_code_margin", min(result.code - trim.CODES[0], trim.CODES[-1] - result.code))
     report("f0_mid_hz", result.f0_mid_hz)
@@ -27,7 +31,9 @@ def main():
     zero, reference = channel.state["iout"], channel.state["iref"]
     report("zero_out_pa", zero * 1e12)
     report("iref_pa", reference * 1e12)
+    report("zero_less_iref_pa", (zero - reference) * 1e12)
     report("ref_offset_pa", abs(zero - reference) * 1e12)
+    report("lp_diode_pa", abs(channel.state[LP_DIODE]) * 1e12)
 
     # Settled outputs over the last five periods of each tone, and the shift of the band-pass mean
     outputs = settled_outputs(channel, (50e-12, 100e-12), 50.0, TONE, PERIODS, ports=("iout", "ibp"))

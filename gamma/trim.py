@@ -169,6 +169,11 @@ def estimate_f0(freq, response):
 
 
 def code_for(f0_hz, code, target_hz=TARGET_HZ):
+    """The code that the law says brings f0 to the target, rounded to the nearest code.
+
+    On an exact tie between two codes Python's round takes the even one, but a measured f0 is never exact,
+    so its last bits pick either neighbour. The check sweep in trim() then moves the code by at most one step.
+    """
     if not (math.isfinite(f0_hz) and f0_hz > 0):
         raise TrimError(f"f0 {f0_hz!r} is not a positive number")
     needed = round((factor(code) * target_hz / f0_hz - BASE_FACTOR) / STEP_FACTOR)

@@ -207,28 +207,36 @@ def test_trim_takes_the_better_neighbour(offset, first, expected):
 
 
 def test_trim_keeps_a_code_when_the_neighbour_is_worse():
-    # The law puts 50 Hz 0.45 of a step above code 100, so code 101 is measured and is farther off
+    # An offset the law does not know makes each code move f0 by more than the law's step. The law's first
+    # guess is code 65.29, so code 65 is taken, and 50 Hz lies at code 64.68 on the chip: code 65 misses by
+    # 1.5 times the neighbour threshold, so code 64 is measured, and it is farther off by 0.37 of a code
     log = []
-    measure = chip(118 * 50.0 / 154.45, log=log)
+    measure = chip(49.46, offset=-0.5, log=log)
     result = trim.trim(measure)
-    assert log == [64, 100, 101]
-    assert result.code == 100 == best_code(measure)
+    assert log == [64, 65, 64]
+    assert result.code == 65 == best_code(measure)
 
 
 def test_trim_skips_the_neighbour_close_to_the_target():
-    # Code 108 lands 0.36 of a step from 50 Hz, so the neighbour cannot be closer and is not measured
+    # Code 108 lands 0.22 of a step from 50 Hz, so the neighbour cannot be closer and is not measured
     log = []
-    measure = chip(0.73 * trim.TARGET_HZ, log=log)
+    measure = chip(36.47, log=log)
     result = trim.trim(measure)
     assert log == [64, 108]
     assert result.code == 108 == best_code(measure)
 
 
 def test_trim_moves_at_most_one_step():
-    measure = chip(40.0, offset=-0.3)
-    first = trim.code_for(measure.f0(64), 64)
+    # The law puts 40 Hz at mid-code exactly on the tie between codes 93 and 94, so the last bits of the
+    # fitted f0 pick the first code. Either way the best code (85) lies farther off, and the trim moves
+    # one step down from the code it took, never more.
+    log = []
+    measure = chip(40.0, offset=-0.3, log=log)
     result = trim.trim(measure)
-    assert best_code(measure) < first - 1
+    first = log[1]
+    assert first in (93, 94)
+    assert best_code(measure) == 85
+    assert log == [64, first, first - 1]
     assert result.code == first - 1
 
 
