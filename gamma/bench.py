@@ -38,6 +38,10 @@ SETTLE_STEP = 100e-6
 BIAS_TIME = 80e-3
 DEFAULT_LEVEL = 0.35
 
+# Analyses that list a deck's nodes, tried in turn. An operating point of the channel falls through every one
+# of ngspice's fallbacks before it makes a plot, so a 2 ns uic transient comes first.
+NODE_LISTING = ("tran 1n 2n uic", "op")
+
 # Trim sweeps of the test port
 SWEEP_START_HZ = 10.0
 SWEEP_STOP_HZ = 320.0
@@ -114,21 +118,24 @@ def state_capacitors(text, levels=("bandpass", "lowpass")):
 
 
 def _list_nodes(deck):
-    """Circuit node names of a deck, from an operating point of it (run in a child process).
+    """Circuit node names of a deck, from the first analysis of NODE_LISTING that makes a plot holding any (run
+    in a child process).
 
-    Only the names are kept, so a point that ngspice reached with warnings, or through its fallbacks, still
-    serves. A short transient stalled on the floating output pins of the band-pass fixture.
+    Only the names are kept, so a run that ngspice ended with warnings, through its fallbacks or cut short
+    still serves. The transient stops on a time step too small at the floating output pins of the band-pass
+    fixture, and its plot still names every node there.
     """
     session = Session(deck)
-    before = set(session.engine.plots())
-    session.engine.command("op")
-    plot = session.engine.current_plot()
-    if not plot or plot in before:
-        raise SimulationError("the node listing's operating point made no plot")
-    names = [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
-    if not names:
-        raise SimulationError("the node listing's operating point holds no circuit node")
-    return names
+    for command in NODE_LISTING:
+        before = set(session.engine.plots())
+        session.engine.command(command)
+        plot = session.engine.current_plot()
+        if not plot or plot in before:
+            continue
+        names = [name for name in session.engine.vector_names(plot) if operating.is_circuit_node(name)]
+        if names:
+            return names
+    raise SimulationError(f"neither {' nor '.join(repr(command) for command in NODE_LISTING)} listed a circuit node")
 
 
 class Channel:
