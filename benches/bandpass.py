@@ -1,12 +1,42 @@
 #!/usr/bin/env python3
-# Band-pass testbench: trim at 27 C and 0.7 V, then f0, Q and noise at the run's conditions
+# Band-pass testbench: trim at 27 C and 0.7 V, then f0, Q, noise and headroom at the run's conditions
 
+import csv
 import sys
 
-from gamma import noise, trim
+from gamma import headroom, noise, trim
 from gamma.bench import progress, report, trimmed_channel
 from gamma.operating import OperatingPointError
 from gamma.session import SimulationError
+
+
+def judge_headroom(channel):
+    """Smallest drain-source voltage in UT over the saturated devices at the channel's operating point.
+
+    The devices come from the netlists that were simulated, so the drawn band-pass is judged by its extracted
+    devices and nets.
+    """
+    devices = headroom.simulated_devices(channel)
+    rows = headroom.judge(devices, channel.state, channel.vdd, headroom.thermal_voltage(channel.temp))
+    left_out = [row for row in rows if row[4]]
+    progress(f"bandpass: headroom of {len(rows) - len(left_out)} of {len(rows)} transistors at {channel.temp} C, "
+             f"{channel.vdd} V")
+    for reason in sorted({row[4] for row in left_out}):
+        names = [row[0] for row in left_out if row[4] == reason]
+        more = ", ..." if len(names) > 4 else ""
+        progress(f"bandpass: left out, {reason}: {len(names)} ({', '.join(names[:4])}{more})")
+
+    # Keep every device's figure in the run folder
+    with open(channel.workdir / "headroom.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(("device", "kind", "cell", "vds_ut", "left_out"))
+        for path, kind, cell, vds_ut, reason in sorted(rows, key=lambda row: row[3]):
+            writer.writerow((path, kind, cell, f"{vds_ut:.3f}", reason))
+
+    # Name the five lowest
+    for path, kind, cell, vds_ut, reason in sorted((row for row in rows if not row[4]), key=lambda row: row[3])[:5]:
+        progress(f"bandpass: headroom {path} ({kind} in {cell}) {vds_ut:.2f} UT")
+    return headroom.smallest(rows)
 
 
 def main():
@@ -39,10 +69,15 @@ def main():
     for device, share in order[:6]:
         progress(f"bandpass: noise {100 * share:5.1f} % from {device}")
 
+    # Drain-source headroom at the same operating point
+    path, kind, cell, vds_ut, reason = judge_headroom(channel)
+    report("vds_min_ut", vds_ut)
+    progress(f"bandpass: smallest headroom at {path}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, OperatingPointError, trim.TrimError, noise.NoiseError) as error:
+    except (SimulationError, OperatingPointError, trim.TrimError, noise.NoiseError, headroom.HeadroomError) as error:
         print(f"bandpass bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,15 +3,13 @@
 
 import csv
 import math
-import os
-import pathlib
 import sys
 
 from gamma import trim
 from gamma.bench import Channel, conditions, progress, report
+from gamma.headroom import HeadroomError, simulated_devices
 from gamma.operating import OperatingPointError
 from gamma.session import SimulationError
-from headroom import HeadroomError, transistors
 
 # Nodes of LOG_lp, the low-pass and EXP_out
 NODES = (
@@ -86,9 +84,7 @@ def main():
     channel = Channel("leakage")
 
     # Save the gate current of every transistor on the level's nodes
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    text = "\n".join(channel._lines([])) + "\n" + netlist + "".join(path.read_text() for path in channel.includes)
-    devices = transistors(text)
+    devices = simulated_devices(channel)
     gated = [device for device in devices if device[3].startswith(LEVELS) or device[3] in NODES]
     if not gated:
         raise LeakageError("no transistor has its gate on the I0_lp level")

@@ -8,11 +8,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# The bench reads netlists with the headroom bench's reader, from its own folder
+# Import the bench from its own folder
 sys.path.insert(0, str(ROOT / "benches"))
 import leakage  # noqa: E402
 
-# (path, kind, drain, gate, source, cell), as the headroom bench's reader gives them
+# (path, kind, drain, gate, source, cell), as gamma.headroom.transistors gives them
 DEVICES = [
     ("xdut.xlp.xfw.xp1", "sg13_lv_pmos", "xdut.xlp.xfw.d", "xdut.vlpo", "xdut.xlp.xfw.s", "eminus"),
     ("xdut.xlp.xref.xp1", "sg13_lv_pmos", "xdut.xlp.xref.d", "xdut.vlpo", "xdut.xlp.xref.s", "eplus"),
