@@ -49,10 +49,11 @@ def device_totals(spectra):
     (onoise_n.x1.xp1.nsg13_lv_pmos and onoise_n.x1.xp1.nsg13_lv_pmos_flicker, say).
     """
     names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = {}
-    for name in names:
-        if any(other != name and other.startswith((name + "_", name + " ")) for other in names):
-            totals[name[len("onoise_"):]] = spectra[name]
+
+    # Collect every head of a name that ends before an underscore or a space, in one pass over the names,
+    # since the channel's spectrum holds thousands of generators
+    heads = {name[:index] for name in names for index, char in enumerate(name) if char in "_ "}
+    totals = {name[len("onoise_"):]: spectra[name] for name in names if name in heads}
     if not totals:
         raise NoiseError("no device noise in the spectrum (was .noise run with a summary?)")
     return totals

@@ -96,6 +96,16 @@ def test_ranking_in_the_other_order():
     assert noise.ranked(swapped, FREQ)[0][0] == "n.x1.xr.nr1"
 
 
+def test_a_device_name_inside_another_is_no_total():
+    # xp1's generators start with its own total's name, xp10's do not
+    spectra = dict(SPECTRA)
+    spectra["onoise_n.x1.xp10.nsg13_lv_pmos"] = np.full(FREQ.size, 1e-3)
+    spectra["onoise_n.x1.xp10.nsg13_lv_pmos_flicker"] = np.full(FREQ.size, 1e-3)
+    spectra["onoise_n.x1.xp1.nsg13_lv_pmos2"] = np.full(FREQ.size, 1e-3)
+    totals = noise.device_totals(spectra)
+    assert list(totals) == ["n.x1.xp1.nsg13_lv_pmos", "n.x1.xr.nr1", "n.x1.xp10.nsg13_lv_pmos"]
+
+
 def test_generator_power_finds_flicker_and_resistor_noise():
     assert noise.generator_power(SPECTRA, FREQ, "_flicker") == pytest.approx((3.9e-3) ** 2 * 99)
     assert noise.generator_power(SPECTRA, FREQ, "thermal noise") == pytest.approx((3e-3) ** 2 * 99)
