@@ -1,17 +1,9 @@
-#!/usr/bin/env python3
-# Headroom testbench: smallest drain-source voltage at the operating point, in thermal voltages
+# Drain-source headroom of the saturated devices
 
-import csv
 import math
 import os
 import pathlib
 import re
-import sys
-
-from gamma import trim
-from gamma.bench import progress, report, trimmed_channel
-from gamma.operating import OperatingPointError
-from gamma.session import SimulationError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -103,6 +95,16 @@ def transistors(text, top=TOP):
     return found
 
 
+def simulated_devices(channel):
+    """Every kit transistor of a channel deck as it was simulated: the deck's own lines, the netlist that
+    signoff gave and the upper levels that the deck included from circuits/."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not pathlib.Path(netlist).is_file():
+        raise HeadroomError(f"no netlist at SIGNOFF_NETLIST ({netlist!r})")
+    text = "\n".join(channel._lines([])) + "\n" + pathlib.Path(netlist).read_text()
+    return transistors(text + "".join(path.read_text() for path in channel.includes))
+
+
 def voltage(state, net):
     if net in GROUND:
         return 0.0
@@ -143,6 +145,10 @@ def judge(devices, state, vdd, thermal_v):
     return rows
 
 
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
 def smallest(rows):
     """The judged row with the smallest drain-source voltage."""
     judged = [row for row in rows if not row[4]]
@@ -152,43 +158,3 @@ def smallest(rows):
         if not math.isfinite(row[3]):
             raise HeadroomError(f"{row[0]} has a non-finite drain-source voltage")
     return min(judged, key=lambda row: row[3])
-
-
-def main():
-    channel, result = trimmed_channel("headroom")
-    report("trim_code", result.code)
-    thermal_v = BOLTZMANN * (channel.temp + 273.15) / CHARGE
-
-    # Take the device list from the netlists that were simulated
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    text = "\n".join(channel._lines([])) + "\n" + netlist + "".join(path.read_text() for path in channel.includes)
-    devices = transistors(text)
-    rows = judge(devices, channel.state, channel.vdd, thermal_v)
-    left_out = [row for row in rows if row[4]]
-    progress(f"headroom: {len(rows) - len(left_out)} of {len(rows)} transistors judged at {channel.temp} C, "
-             f"{channel.vdd} V")
-    for reason in sorted({row[4] for row in left_out}):
-        names = [row[0] for row in left_out if row[4] == reason]
-        progress(f"headroom: left out, {reason}: {len(names)} ({', '.join(names[:4])}{', ...' if len(names) > 4 else ''})")
-
-    # Keep every device's figure in the run folder
-    with open(channel.workdir / "headroom.csv", "w", newline="") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(("device", "kind", "cell", "vds_ut", "left_out"))
-        for path, kind, cell, vds_ut, reason in sorted(rows, key=lambda row: row[3]):
-            writer.writerow((path, kind, cell, f"{vds_ut:.3f}", reason))
-
-    # Name the five lowest, then the figure
-    for path, kind, cell, vds_ut, reason in sorted((row for row in rows if not row[4]), key=lambda row: row[3])[:5]:
-        progress(f"headroom: {path} ({kind} in {cell}) {vds_ut:.2f} UT")
-    path, kind, cell, vds_ut, reason = smallest(rows)
-    report("vds_min_ut", vds_ut)
-    progress(f"headroom: smallest at {path}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OperatingPointError, trim.TrimError, HeadroomError, KeyError) as error:
-        print(f"headroom bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
