@@ -57,7 +57,7 @@ xnvdc2 vdc vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
 xcdc vdc gnd cap_cmim w=115u l=115u                        ; 20 pF
 
 * Stack the low-power common-mode level at I0/10 under vx
-xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.5u l=50u ng=1 ; shape of the low-power exponential devices, a tenth of the W/L of the 2/20 um unit
+xpvdclp vdc_lp vdc_lp vx vx sg13_lv_pmos w=0.25u l=25u ng=1 ; replica of the I0_lp chain's 0.25/25 um exponential devices, so vdc_lp tracks their VSG over corners
 xnvdclp vdc_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
 
 * Estimate wire loads

@@ -14,8 +14,7 @@ from gamma.session import Session, write_bench
 SWEEP_PA = 120.0
 SWEEP_STEP_PA = 10.0
 
-PEDESTAL = ("xped0", "xped1", "xped2", "xped3")
-PEDESTAL_PROBES = tuple(f"@n.xdut.{name}.nsg13_hv_nmos[ids]" for name in PEDESTAL)
+PEDESTAL_PREFIX = "xped"
 LOWPASS_SOURCE = "@n.xdut.xlp.xn0.nsg13_hv_pmos[ids]"
 
 
@@ -29,6 +28,27 @@ def channel_body():
     if not found:
         raise BlockError("no .subckt gamma_channel in circuits/gamma_channel.sp")
     return found[1], found[2].splitlines()
+
+
+def pedestal_probes():
+    """Drain-current probes of the pedestal units, the channel's xped instances on vlpin."""
+    _, body = channel_body()
+    names = [line.split()[0] for line in body if line.split() and line.split()[0].lower().startswith(PEDESTAL_PREFIX)]
+    if not names:
+        raise BlockError("the channel has no pedestal unit (xped instance)")
+    for name in names:
+        if line_nodes(body, name)[0] != "vlpin":
+            raise BlockError(f"pedestal unit {name} does not sink from vlpin")
+    return tuple(f"@n.xdut.{name}.nsg13_hv_nmos[ids]" for name in names)
+
+
+def line_nodes(body, name):
+    """Nodes of the instance name in a netlist body."""
+    for line in body:
+        words = line.split()
+        if words and words[0] == name:
+            return words[1:]
+    raise BlockError(f"no instance {name}")
 
 
 def energy_fixture():
@@ -137,8 +157,9 @@ def model_parameters(channel, bandpass, state):
     temp, vdd, code = channel.temp, channel.vdd, channel.code
 
     # Squarer and low-pass block at the same conditions and code
+    pedestal = pedestal_probes()
     energy = EnergyBlock(f"{channel.name}_energy", workdir=channel.workdir, fixture=energy_fixture(),
-                         filters=("lowpass",), probes=(*PEDESTAL_PROBES, LOWPASS_SOURCE))
+                         filters=("lowpass",), probes=(*pedestal, LOWPASS_SOURCE))
     energy.settle_from(state, channel.expected, temp, vdd, code)
     points = {}
     for stop in (SWEEP_PA, -SWEEP_PA):
@@ -161,7 +182,7 @@ def model_parameters(channel, bandpass, state):
     lp_freq = np.real(energy.session.vector("frequency"))
     lp_response = np.asarray(energy.session.vector("i(vmiout)"), dtype=complex)
     lp_gain, lp_corner, lp_q = model.fit_lowpass(lp_freq, lp_response)
-    i_ped = sum(abs(energy.state[probe]) for probe in PEDESTAL_PROBES)
+    i_ped = sum(abs(energy.state[probe]) for probe in pedestal)
     i0_lp = abs(energy.state[LOWPASS_SOURCE])
     capacitors = measured_capacitors(channel.workdir, temp)
 

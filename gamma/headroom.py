@@ -127,17 +127,19 @@ def judge(devices, state, vdd, thermal_v):
 
     rows = []
     for path, kind, drain, gate, source, cell in devices:
-        vds = voltage(state, drain) - voltage(state, source)
-        if kind.endswith("pmos"):
-            vds = -vds
-        sharing = on_net[drain] - {path}
-        if drain == gate:
+        # An extracted device names its two channel terminals in either order, so the figure is the magnitude
+        # of the voltage between them, and a diode may have its gate on either
+        vds = abs(voltage(state, drain) - voltage(state, source))
+        parked = any(others and others <= rail_gated for others in (on_net[drain] - {path}, on_net[source] - {path}))
+        if gate == drain:
             reason = "diode"
         elif drain == source:
             reason = "drain on source"
         elif path in rail_gated:
             reason = "gate at a logic level"
-        elif sharing and sharing <= rail_gated and abs(vds) < PARKED_V:
+        elif gate == source:
+            reason = "diode"
+        elif parked and vds < PARKED_V:
             reason = "drain held at its source by a switch"
         else:
             reason = ""

@@ -26,8 +26,24 @@ def test_fixture_is_the_channel_without_its_band_pass(monkeypatch):
     assert found["vmsq"][1:3] == ["vlpin", "sqout"]
     assert found["ilp"][1:3] == ["vlpin", "gnd"]
     assert not any("vbpo" in words for words in found.values())
-    for name in ("xloglp", "xlp", "xexpo", "xped0", "xped3", "xref4", "xcore", "xtrim", "xmir"):
+    for name in ("xloglp", "xlp", "xexpo", "xped0", "xref1", "xcore", "xtrim", "xmir"):
         assert name in found
+
+
+def test_pedestal_units_are_found_in_the_channel(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    probes = blocks.pedestal_probes()
+    print("pedestal probes", probes)
+    assert probes == ("@n.xdut.xped0.nsg13_hv_nmos[ids]",)
+
+
+def test_a_channel_without_a_pedestal_fails(monkeypatch, tmp_path):
+    (tmp_path / "circuits").mkdir()
+    text = (ROOT / "circuits" / "gamma_channel.sp").read_text().replace("xped0 ", "* xped0 ")
+    (tmp_path / "circuits" / "gamma_channel.sp").write_text(text)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(blocks.BlockError, match="no pedestal unit"):
+        blocks.pedestal_probes()
 
 
 def test_fixture_refuses_a_squarer_on_another_net(monkeypatch, tmp_path):

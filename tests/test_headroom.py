@@ -53,6 +53,14 @@ def test_judge_gives_each_device_in_thermal_voltages():
 
     # A pmos counts source less drain
     assert rows["xdut.xd.x0"][3] == pytest.approx(0.4 / thermal_v)
+
+    # The extraction may name a device's source first: the same pmos and a diode read the same way round
+    swapped = [("xdut.xs0", "sg13_lv_pmos", "xdut.xd.xs", "in", "out", "drawn"),
+               ("xdut.xs1", "sg13_hv_nmos", "0", "in", "in", "drawn")]
+    swapped_rows = {row[0]: row for row in headroom.judge(swapped, STATE, 0.7, thermal_v)}
+    assert swapped_rows["xdut.xs0"][3] == pytest.approx(0.4 / thermal_v)
+    assert swapped_rows["xdut.xs0"][4] == ""
+    assert swapped_rows["xdut.xs1"][4] == "diode"
     assert rows["xdut.xc.xn2"][4] == "diode"
     assert rows["xdut.xd.x1"][4] == "gate at a logic level"
     assert rows["xdut.xp"][4] == "gate at a logic level"
