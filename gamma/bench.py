@@ -30,6 +30,13 @@ OPTIONS = "reltol={reltol} vntol=1e-7 abstol=1e-17 gmin=1e-15 method=gear itl1=5
 # into Newton's reach from the capacitor levels, not to settle the low-pass, and 50 ms is enough for most
 # mismatch samples. They take a step five times the tones', since no figure is read from them.
 SETTLE = (0.05, 0.2, 0.6)
+
+# The held point that gives the bias levels runs at no tighter a reltol than this
+HELD_RELTOL = 1e-4
+
+# I0 at mid-code is 296 pA at tt, 27 C and 0.7 V, and code 0 sets 0.46 of the mid-code current; a bias
+# point below this has its mirrors off
+I0_MINIMUM = 50e-12
 SETTLE_STEP = 100e-6
 
 # A transient of the whole deck gives the bias levels at a new condition or code. The trim's unit line and
@@ -282,6 +289,9 @@ class Channel:
         if not core > operating.CORE_MINIMUM:
             raise OperatingPointError(f"bias core current {core:.3g} A is not above 1 nA after the {source}")
         expected = Expected(values["xdut.vdc"], values["xdut.vdc_lp"], i0_of(values))
+        if not expected.i0 > I0_MINIMUM:
+            raise OperatingPointError(f"I0 of {expected.i0 * 1e12:.3g} pA is not above "
+                                      f"{I0_MINIMUM * 1e12:.0f} pA after the {source}")
         progress(f"{self.name}: bias at {self.temp} C, {self.vdd} V, code {self.code} from the {source}: "
                  f"vdc {expected.vdc:.4f} V, I0 {expected.i0 * 1e12:.1f} pA")
         return expected
@@ -304,7 +314,17 @@ class Channel:
         """
         starts = {f"ic{index}": self.levels[node] for index, (_, node, _) in enumerate(self.capacitors)}
         self._set_node_sets(values, **starts)
-        self.session.analysis(f"tran {self.settle_step} {2 * self.settle_step}", stop=2 * self.settle_step)
+
+        # The held point gives start levels only, so a tighter run takes it at the sign-off's reltol: at the
+        # floor run's 1e-5 Newton missed it and gmin stepping left the mirrors off
+        loose = max(self.reltol, HELD_RELTOL)
+        if loose != self.reltol:
+            self.session.run(f"option reltol={loose:g}")
+        try:
+            self.session.analysis(f"tran {self.settle_step} {2 * self.settle_step}", stop=2 * self.settle_step)
+        finally:
+            if loose != self.reltol:
+                self.session.run(f"option reltol={self.reltol:g}")
         plot = self.session.engine.current_plot()
         first = {name: float(np.real(self.session.vector(name))[0])
                  for name in self.session.engine.vector_names(plot) if name != "time"}
