@@ -133,3 +133,21 @@ def test_changed_draws_are_refused():
         with pytest.raises(OperatingPointError, match="changed across a reset"):
             operating.check_same_draws(reference, draws)
 
+
+
+def _held_values(i0):
+    """Values of a held point: the core diode, vdc, vdc_lp and the ten I0 units of the mirror diode."""
+    from gamma import bench
+    values = {bench.CORE_DIODE: -2.7e-9, "xdut.vdc": 0.35, "xdut.vdc_lp": 0.36}
+    values.update({name: i0 for name in bench.I0_UNITS})
+    return values
+
+
+def test_a_held_point_with_its_mirrors_off_is_refused():
+    from gamma import bench
+    channel = bench.Channel.__new__(bench.Channel)
+    channel.name, channel.temp, channel.vdd, channel.code = "test", 27.0, 0.7, 64
+    print("held point at 296 pA, then one at 0.1 pA with the core running")
+    assert channel._expected(_held_values(296e-12), "held point").i0 == pytest.approx(296e-12)
+    with pytest.raises(OperatingPointError, match="not above 50 pA after the held point"):
+        channel._expected(_held_values(0.1e-12), "held point")
