@@ -169,7 +169,9 @@ Narrow devices do not scale by width
 
 The first pedestal was one hv nmos of 1.67/5 um beside the 0.5/5 um I0_lp unit, meant as 3.33 units. The
 reference copy built the same way gave 88 pA in place of 120 pA at tt, because the narrow-width effect does
-not scale a 0.5 um device. The pedestal is now four repeated 0.5/5 um units and the reference five.
+not scale a 0.5 um device. The pedestal became repeated units of the I0_lp leg and the reference the same;
+since this landing they are one 4/40 um hv nmos unit and two 7/35 um hv pmos units (The I0_lp chain takes
+one geometry, below).
 
 The trim mirrors a regenerated unit line
 ---------------------------------------
@@ -479,6 +481,67 @@ The next attempt, after the whole specification is built, is therefore in the I0
 cells with one size of mirror and feedback device, or a reference taken through a replica LOG and EXP
 pair of the same kind, and exponential devices of the I0_lp level large enough for 0.5% pairs, with the
 loops, start-up and settling of the low-pass checked again. The row stays in signoff/pending.
+
+The I0_lp chain takes one geometry
+----------------------------------
+
+The 0.15/15 um exponential pairs that had cut the gate leakage on the I0_lp nodes (Small gates on the
+low-pass nodes latched the low-pass, above) tripled the chain's mismatch: over ten samples at each corner
+the zero-input output spread with a sigma of 28 to 35 pA (Design review, F1). The kit draws each lv pmos
+with a sigma VT of 2.2 mV um over the root of its area and an absolute width error of 4 nm, so a
+0.15/15 um device is off by about 4.4 % of its current from VT and 2.7 % from its width. About eleven
+devices set the chain's DC gain, and the gain error multiplies the whole LOG_lp diode current, I0_lp
+plus the pedestal plus the squarer's offset. Three sizings were run (`signoff sim
+signoff/gamma_channel.toml channel --samples 10` at each corner, and the leakage and model benches, in
+the work tree, extracted band-pass, the rest schematic):
+
+1. Every pair of LOG_lp, the low-pass and EXP_out, and the vdc_lp replica, at 0.3/30 um, the low-pass
+   E- mirrors at four and sixteen times their area, the pedestal at one I0_lp unit and iref at two: sigma
+   of the zero-input output 6.21 pA over the tt samples, but the four gates on vlpo drew 0.385 pA at
+   fast_hot, over the 0.3 pA of leak_lp (vlpin 0.265 pA, v1 0.226 pA). Not taken.
+2. The same at 0.25/25 um: sigma 6.60, 6.16 and 7.51 pA at tt, slow_cold and fast_hot, and 0.244 pA on
+   vlpo. But the model bench's low-pass fit missed by 11.1 % of its peak at tt, against the 5 % that
+   gamma.model allows: the enlarged mirrors put their gate capacitance, several pF on a node carried by
+   I0_lp, at a pole within a decade of the 5 Hz corner. Not taken.
+3. 0.25/25 um pairs with the low-pass mirrors at their earlier sizes (24/12 um in xin, 10/5 um in xdmp
+   and xfw): sigma 5.88, 5.56 and 6.48 pA, the 100 pA output 11.03 to 19.80 pA over the 30 samples, the
+   model inside its fit, and leak_lp 0.244 pA. Taken.
+
+So the mirrors are not where the spread comes from, and 0.25/25 um is the largest pair that leak_lp
+allows on vlpo. At 6.25 um2 a device is off by about 2.7 % from VT and 1.6 % from its width. The pedestal
+dropped from four I0_lp units to one, which cuts the current that the gain error multiplies from about
+140 pA to about 60 pA. One unit is enough for class A: the LOG_lp diode carries at least 39.5 pA at zero
+input over the 33 runs (slow_cold sample), which the own row lp_class_a holds above 14 pA, half an I0_lp
+unit. The squarer's offset, which that diode also carries, was cut at the same time with larger I0 sinks
+(32.8/40 um), X mirror (40/20 um) and E+ pairs (4.2/42 um); sinks of 45/56 um left Newton short of a
+fast_hot point.
+
+The vdc_lp replica xpvdclp is now 0.25/25 um too, so vdc_lp tracks the chain's own VSG over the corners
+(Design review, F5). With the replica matched, the smallest headroom was 4.47 UT, at the sinks of the
+second integrator's cells xfw and xref at slow_cold, 0 C and 0.65 V, whose 3/21 um hv pmos feedback
+devices needed 0.545 V of VSG there. At 4.5/21 um they leave their sinks about 5 UT; the smallest
+headroom is then @HEADROOM_WHERE@, and the loops keep @PM@ deg at the least.
+
+The headroom judged by the band-pass bench first read -5.3 UT: the extraction names a device's two
+channel terminals in either order, and the bench took a pmos's VSD as source less drain by name. The bench
+now takes the magnitude of the voltage between them and finds a diode by its gate on either terminal.
+
+The band-pass bench at the crossing fast_passives_slow (make crossings, commit 7ec6ca1) read a headroom of
+0.053 UT at 50 C and 0.65 V. The device was xsense in the bias core, the start-up sense switch that
+grounds the start-up node once the core runs: the leaker's current lifts its drain to 1.5 mV there. It is
+a switch in triode by design, not a saturated device of the signal path, so the headroom judge now leaves
+it out by name with that reason (test_a_switch_by_design_is_left_out). The same crossing then reads at
+least 4.553 UT, at 0 C and 0.65 V (`signoff sim` of the crossings band-pass bench at fast_passives_slow,
+schematic, this fix's commit).
+
+The held point missed in the floor run
+--------------------------------------
+
+`make floor` on commit 5821dd4 stopped at its first point: at reltol 1e-5 Newton missed the held point
+that gives the bias levels, gmin stepping left the mirrors off (vdc 0.02 V, I0 0 pA) with the core
+running, and the settling that followed had no operating point (a singular matrix at the squarer's xsqb1).
+The held point gives start levels only, so a tighter run now takes it at the sign-off's reltol of 1e-4,
+and a bias point whose I0 is under 50 pA is refused. The floor run then went through (doc/floor.rst).
 
 The band-pass noise came through the vdc line
 ---------------------------------------------

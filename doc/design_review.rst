@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who took no part in it. Each row keeps the failing
 case that was shown, its severity, the fix that the design carries and the test or run that covers it. The
-status is the one at this landing, taken from the clean-clone CI run named in the README. Cases C1 and C2 came from
-a second reading of the plan and the specification. Cases D1 to D7 come from the review of the first cut
-(Design review, Review of the first cut), which measured each failing case on the first cut's circuits.
+status of R1 to D7 is the one at the landing of commit 47a381f, from its clean-clone CI run, with a line on
+what changed since where a later case took the item over. Cases C1 and C2 came from a second reading of the
+plan and the specification. Cases D1 to D7 come from the review of the first cut (Design review, Review of
+the first cut), which measured each failing case on the first cut's circuits. Cases E1 to E10 come from the
+review of the landed channel and F1 to F5 from the review of the margins landing (Design review, Review of
+the landed channel; Review of the margins landing); their status is the one at this landing, from the
+clean-clone CI run named in the README (@CI_RUN@) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +28,8 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        of it in steps of 1.667% at every corner.
      - f0_trimmed at every corner, with the code printed by the bandpass bench: 49.68, 50.31 and 49.64 Hz
        at codes 26, 48 and 8 (tt, slow_cold, fast_hot, extracted band-pass); every mismatch sample trims
-       inside the range (D4). Status: closed.
+       inside the range (D4). Status: closed. Since commit 6435ffd the trim has seven bits and the law
+       (54 + code)/118 (E2).
    * - R2
      - The squarer subtracts terms of several hundred pA, so a mismatch offset below -I0_lp cuts LOG_lp off.
      - blocks ratio_100_50
@@ -32,7 +37,8 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        mirror of 200 um2.
      - ratio_100_50 over 10 samples at each corner. The channel bench prints ref_offset_pa, the zero-input
        output less the reference copy, for each sample as the squarer offset estimate. Status: ratio_100_50
-       met over all 33 runs (4.028 to 4.149); ref_offset open (C2, D3).
+       met over all 33 runs (4.028 to 4.149); ref_offset open (C2, D3). Since this landing the pedestal
+       is one I0_lp unit, and the own row lp_class_a holds the LOG_lp diode above 14 pA at zero input (F1).
    * - R3
      - Default tolerances converge log-domain nodes to 0.3 mV, which is 1% of a current, and step control
        never acts on the large capacitors.
@@ -196,3 +202,122 @@ a second reading of the plan and the specification. Cases D1 to D7 come from the
        instead of converging, which is listed in signoff/pending (floor_selectivity). Those floor runs
        were made with the 30/30 um LOG_lp capacitor and read 39.94 dB at their lowest at tt; in the CI run
        of commit 47a381f the rejection is 37.90 dB at slow_cold and 40.83 dB at tt, above its 30 dB.
+   * - E1
+     - Q was judged at the nominal corners only. Its mismatch spread is about 3.8 % sigma, and it sat at
+       2.106 on the schematic and 2.135 drawn, so about 1 to 2 % of fast parts exceeded 2.3.
+     - erodes q
+     - Q recentred on 2 with a 0.90 I0 tail in the band-pass feedback cell xfb behind the vdc filter, and the
+       forward cell's mirror enlarged to 40/4 um (Design notes, Q rose with the mirror lag).
+     - own row q_samples, the channel bench's Q at every corner over ten mismatch samples, within 1.7 to
+       2.3. Status: closed; Q reads @Q_SAMPLES@ over the 33 runs.
+   * - E2
+     - A fast_hot sample trimmed to code 2 of the six-bit law, where a step was 2.6 to 3.3 % of the current
+       it set.
+     - erodes f0_trimmed
+     - A seventh bit (trim6) on 54 fixed units: the law is (54 + code)/118 of mid-code, every step at most
+       1/54 of the current at its own code (Design notes, The trim mirrors a regenerated unit line).
+     - own rows trim_code_margin (every trimmed code at least 4 from either end, every corner and sample)
+       and trim_step_own (largest step at most 2 % of the current at its own code, trimlaw bench over all
+       128 codes). Status: closed; the codes are @CODES@, at least @MARGIN@ codes from an end, and the
+       largest step is @STEP_OWN@ % of its own code's current.
+   * - E3
+     - When the band-pass was drawn, the wire estimates of the E cells went with it, so the low-pass,
+       squarer and compressors ran without wire loads.
+     - erodes every tone row
+     - The wire estimates are back in every E cell; layout/bandpass.py writes a copy without them for the
+       drawn band-pass's LVS only.
+     - Netlist read of circuits/ (every cell of the signal path carries its cw_ lines) and the tone rows at
+       every corner. Status: closed.
+   * - E4
+     - The bias core's gate line carried 42 to 59 % of the output noise: 1.10 to 1.16 pA at the corners,
+       1.41 pA at the worst crossing, dynamic_range 38.8 to 39.2 dB.
+     - misses the dynamic_range stretch row
+     - vdc is made from two 0.5/65 um diodes at I0/10 on 20 pF, a pole near 15 Hz, since the core's noise
+       reaches ibp through vdc (Design notes, The band-pass noise came through the vdc line).
+     - noise row at every corner and condition, dynamic_range at every corner, `make crossings`. Status:
+       closed; noise @NOISE@ pA over the corners and conditions, dynamic_range @DR@ dB, and @CROSS_NOISE@
+       pA at the worst crossing (@CROSS_RUN@).
+   * - E5
+     - The model stopped with a time step too small for 50 Hz tones of 150 to 300 pA, so its amplitude
+       record ended at 140 pA.
+     - erodes the model's use for records
+     - Not yet repaired: the model is to learn the band-pass's clipping with the bands.
+     - signoff/pending, model_overload. Status: open.
+   * - E6
+     - Away from 27 C and 0.7 V a mismatch sample was loaded twice, to trim and to measure, and nothing
+       showed that both loads drew the same mismatch.
+     - erodes every sampled row
+     - Each run loads its deck once and changes temperature, supply, code and pins inside the session; a
+       fingerprint of the kit's mismatch draws is read after every reset and compared.
+     - pytest test_session, the sampled rows; the open row mismatch_reload left signoff/pending at commit
+       69b1951. Status: closed.
+   * - E7
+     - On a fresh Debian machine python3 is 3.13 and refuses pip installs outside a virtual environment.
+     - blocks a new user
+     - The Makefile builds build/venv from the system's python3 and requirements.txt and puts it first on
+       PATH for every target and every bench command.
+     - .ci/run on a clean clone under `env -i` with an empty HOME and a plain PATH, which runs the README's
+       test command. Status: closed (@CI_RUN@).
+   * - E8
+     - The spec check took 164 CPU minutes.
+     - blocks the extension
+     - One deck load a run, shorter tones and steps, the headroom judged inside the band-pass bench (F3).
+     - the CI log's bench times (doc/bench_times.rst). Status: see F3.
+   * - E9
+     - bias_mirrors joined two nodes with an ideal 1 ohm resistor.
+     - minor
+     - The trim current enters bias_mirrors at vbn; the resistor is gone.
+     - Netlist read: no resistor in circuits/ but the core's rhigh. Status: closed.
+   * - E10
+     - ref_offset is out of reach: the pedestal differs from iref by up to 24.6 pA over the samples.
+     - blocks the decision between two channels
+     - The comparator's offset trim is to take the pedestal difference of a pair (X1), after the bands.
+     - signoff/pending, ref_offset; the pair bench's residual offset when it is built. Status: open;
+       iout less iref reads @ZLI@ pA over the 33 runs.
+   * - F1
+     - The 0.15/15 um exponential pairs of the I0_lp chain, which had cut its gate leakage, tripled its
+       mismatch: the zero-input output spread with sigma 28 to 35 pA over ten samples at each corner, and
+       the 100 pA output with sigma 17 to 25 % (9.9 to 23.0 pA).
+     - blocks the decision; erodes energy_out over samples
+     - Every exponential device of LOG_lp, the low-pass and EXP_out is 0.25/25 um, one geometry for both
+       devices of each pair, and the pedestal is one I0_lp unit in place of four, with iref two units in
+       place of five; the squarer's I0 sinks, X mirror and E+ pairs are larger (Design notes, The I0_lp
+       chain takes one geometry).
+     - own rows zero_out_sigma (sigma of the zero-input output at most 10 pA over ten samples at every
+       corner), energy_out_samples (the 100 pA output within 10 to 25 pA at every corner and sample),
+       lp_class_a (the LOG_lp diode at least 14 pA at zero input, every corner and sample) and leak_lp.
+       Status: closed; sigma @SIGMA@ pA, the 100 pA output @OUT100@ pA, the LOG_lp diode at least
+       @LPDIODE@ pA, and leak_lp @LEAK@ pA at fast_hot.
+   * - F2
+     - The trim test's case put the code exactly on a rounding tie (93.5), so the last bit of a float
+       decided its known answer.
+     - breaks CI on some machines
+     - The case stays and asserts what the procedure promises at a tie (either neighbour, then at most one
+       step); every other known answer sits at least a tenth of a code from a tie, and gamma.trim says how
+       it rounds.
+     - pytest test_trim. Status: closed.
+   * - F3
+     - The spec check took 122 CPU minutes against 100.
+     - blocks the extension's CI time
+     - The headroom bench is gone: the band-pass bench judges headroom at its own operating points; a
+       deck's nodes are listed from a 2 ns transient before an operating point; a noise spectrum's device
+       totals come from one pass. `make floor` on commit 7ec6ca1 moved no figure by more than a tenth of
+       its tolerance (doc/floor.rst).
+     - the CI log's bench times (doc/bench_times.rst). Status: @F3_STATUS@.
+   * - F4
+     - The records described the earlier channel: a 6-bit trim in the README, results of commit 47a381f,
+       unfilled placeholders in the design notes, no rows E1 to E10 here, old bench times, no start-up over
+       the samples, and dynamic_range called missed.
+     - misleads a user
+     - README, datasheet, design notes, this table, bench times and signoff/pending from this landing's
+       runs, each figure naming its run.
+     - reading those files. Status: closed; the longest start-up over the samples is 10.63 ms (slow_cold,
+       10 ms ramp, sample 2, `make startup-samples` on commit 5821dd4, schematic bias blocks).
+   * - F5
+     - The 0.5/50 um replica that sets vdc_lp no longer had the geometry of the devices whose level it
+       sets, and headroom read 4.04 UT at EXP_out's follower and 4.26 UT at the low-pass's E+ output.
+     - erodes headroom
+     - The replica xpvdclp is 0.25/25 um, the chain's own geometry; the second integrator's feedback
+       devices are 4.5/21 um, which lifted their sinks from 4.47 to 5 UT at slow_cold, 0 C, 0.65 V.
+     - headroom row at every corner and condition, from the band-pass bench's operating points. Status:
+       closed; at least @HEADROOM@ UT, against a target of 4.5 UT.

@@ -18,6 +18,11 @@ RAIL_BAND_V = 0.02
 # A leg whose drain is held at its source by a parking switch carries no current
 PARKED_V = 1e-3
 
+# Devices that are switches by design, in triode whenever they conduct. xsense grounds the start-up node
+# once the core runs; the leaker's current lifts its drain to 1.5 mV at ff, 50 C with slow passives
+# (make crossings).
+SWITCHES = {"xdut.xcore.xsense": "start-up sense switch"}
+
 
 class HeadroomError(Exception):
     pass
@@ -139,6 +144,8 @@ def judge(devices, state, vdd, thermal_v):
             reason = "gate at a logic level"
         elif gate == source:
             reason = "diode"
+        elif path in SWITCHES:
+            reason = f"switch by design: {SWITCHES[path]}"
         elif parked and vds < PARKED_V:
             reason = "drain held at its source by a switch"
         else:

@@ -121,3 +121,14 @@ def test_simulated_devices_need_the_netlist(monkeypatch, tmp_path):
     levels.write_text(NETLIST.replace("xdut vdd 0 in out top\n", ""))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(levels))
     assert len(headroom.simulated_devices(channel)) == 5
+
+
+def test_a_switch_by_design_is_left_out():
+    devices = [("xdut.xcore.xsense", "sg13_hv_nmos", "xdut.xcore.nst", "xdut.xcore.nb", "0", "bias_core"),
+               ("xdut.xcore.xleg", "sg13_hv_nmos", "xdut.xcore.nb", "xdut.xcore.nb", "0", "bias_core"),
+               ("xdut.xcore.xout", "sg13_hv_nmos", "xdut.out", "xdut.xcore.nb", "0", "bias_core")]
+    state = {"xdut.xcore.nst": 0.0015, "xdut.xcore.nb": 0.3, "xdut.out": 0.2}
+    print("the start-up sense switch at 1.5 mV, as at ff and 50 C")
+    rows = {row[0]: row for row in headroom.judge(devices, state, 0.65, headroom.thermal_voltage(50.0))}
+    assert rows["xdut.xcore.xsense"][4] == "switch by design: start-up sense switch"
+    assert headroom.smallest(list(rows.values()))[0] == "xdut.xcore.xout"

@@ -4,14 +4,14 @@ olive-gamma is a gamma-band EEG energy-extractor channel for the always-on front
 neuro-monitoring chip, on IHP SG13G2. It takes the output current of an electrode amplifier, selects a band
 at 50 Hz with a Q of 2 in a log-domain biquad of lv pmos in weak inversion, squares it in a translinear
 squarer and low-pass filters the result at 5 Hz into a current proportional to band energy. A self-biased
-ΔVGS/R generator with a 6-bit trim sets every bias current, so f0 depends ideally on one rhigh resistor and
+ΔVGS/R generator with a 7-bit trim sets every bias current, so f0 depends ideally on one rhigh resistor and
 the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 
 ```
  iin ─► LOG ─► band-pass biquad ─► EXP ═► squarer ─► LOG_lp ─► low-pass biquad ─► EXP_out ─► iout
         I0     f0 50 Hz, Q 2       │      i²/I_sq    I0_lp     fc 5 Hz, Q 0.707   I0_lp
                C1 56 pF, C2 14 pF  └─► EXP ─► ibp (trim test port)     + I_ped
- bias_core (ΔV/R, 2.8 nA) ─► bias_trim (6 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
+ bias_core (ΔV/R, 2.8 nA) ─► bias_trim (7 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
 ```
 
 ## Ports
@@ -20,11 +20,11 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (0.348 V at tt and code 26, channel bench) | signal current, class A down to -I0 |
-| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 137 pA at zero input at tt |
+| iin | input | near vdc (vdc 0.345 V at tt and code 66, band-pass bench of @CI_RUN@) | signal current, class A down to -I0 |
+| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of @CI_RUN@) |
 | ibp | output | a 5/10 um lv nmos diode load | a copy of the band-pass current, I0 + ibp, read by the trim procedure |
 | iref | output | a 5/10 um lv nmos diode load | a copy of I0_lp + I_ped that the next stage subtracts from iout |
-| trim0 to trim5 | input | 0 or vdd | static trim code, mid-code 32 |
+| trim0 to trim6 | input | 0 or vdd | static trim code, trim0 the least significant bit, mid-code 64; every bias current is (54 + code)/118 of its mid-code value |
 
 ## Results
 
@@ -148,8 +148,8 @@ that failed stands in signoff/pending, which lists every row not yet met and eve
   power-up, the behavioural model and the main curves
 - doc/records.rst: the long records with the model, with their commands and failures
 
-- doc/design_review.rst: the review of the plan and of the first cut, with the test or run that covers
-  each finding
+- doc/design_review.rst: the reviews of the plan, the first cut, the landed channel and the margins
+  landing, with the test or run that covers each finding and its status
 - doc/design_notes.rst: design failures met while building, with cause and fix
 - doc/bench_times.rst: time of each bench and of the whole sign-off run
 - doc/floor.rst: the numerical-floor run against the sign-off's tolerances

@@ -3,11 +3,11 @@
 olive-gamma is a gamma-band EEG energy extractor for the always-on front end of a wearable
 neuro-monitoring chip, on IHP SG13G2. It takes the output current of an electrode amplifier, selects the
 band around 50 Hz with a Q of 2, squares it and low-pass filters the square at about 5 Hz, so that its
-output current rises by the energy of the band. The whole channel draws 13 to 22 nW from 0.7 V at 27 C over the process corners.
+output current rises by the energy of the band. The whole channel draws @POWER_RANGE@ nW from 0.7 V at 27 C over the process corners (power row, @CI_RUN@).
 
 Every signal block works in the log domain, on lv pmos in weak inversion. A self-biased ΔVGS/R core sets
 the bias current I0, so the centre frequency depends ideally on one rhigh resistor and the capacitors. A
-6-bit trim on pins sets f0 to 50 Hz at 27 C and 0.7 V.
+7-bit trim on pins sets f0 to 50 Hz at 27 C and 0.7 V.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic
 or the extracted layout of the band-pass core (the only block that is drawn).
@@ -18,7 +18,7 @@ or the extracted layout of the band-pass core (the only block that is drawn).
  iin ─► LOG ─► band-pass biquad ─► EXP ═► squarer ─► LOG_lp ─► low-pass biquad ─► EXP_out ─► iout
         I0     f0 50 Hz, Q 2       │      i²/I_sq    I0_lp     fc 5.3 Hz, Q 0.71  I0_lp
                C1 56 pF, C2 14 pF  └─► EXP ─► ibp (trim test port)     + I_ped
- bias_core (ΔV/R, 2.8 nA) ─► bias_trim (6 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
+ bias_core (ΔV/R, 2.8 nA) ─► bias_trim (7 bit) ─► bias_mirrors (I0, I0_lp, vdc, vdc_lp) ─► iref
 ```
 
 ## Ports
@@ -27,11 +27,11 @@ or the extracted layout of the band-pass core (the only block that is drawn).
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (0.348 V at tt, code 26) | signal current drawn from the pin, class A down to -I0 |
+| iin | input | near vdc (vdc 0.345 V at tt, code 66) | signal current drawn from the pin, class A down to -I0 |
 | iout | output | near ground, into a diode load | I0_lp + I_ped + energy output, sourced into the next stage |
 | ibp | output | near ground, into a diode load | a copy of I0 plus the band-pass current, for the trim procedure |
 | iref | output | near ground, into a diode load | a copy of I0_lp + I_ped, which the next stage subtracts from iout |
-| trim0 to trim5 | input | 0 or vdd | static trim code, trim0 the least significant bit, mid-code 32 |
+| trim0 to trim6 | input | 0 or vdd | static trim code, trim0 the least significant bit, mid-code 64 |
 
 The benches load iout, ibp and iref with a 5/10 um lv nmos diode each. The kit's lv nmos is near
 depletion, so that diode sits within a few tens of millivolts of ground. The outputs were simulated into
@@ -89,15 +89,18 @@ output of the same corner and sample. The rejection is 20 log10 of the ratio of 
 
 ## Trim
 
-The trim scales I0 by (28 + code)/60 of its mid-code value, 0.467 to 1.516 of it in steps of 1.667%
-(trimlaw bench, schematic, every corner). f0 follows I0.
+The trim scales I0 by (54 + code)/118 of its mid-code value, @LAW_LOW@ to @LAW_HIGH@ of it, each step at
+most @STEP_OWN@% of the current at its own code (trimlaw bench, schematic bias blocks, every corner,
+@CI_RUN@). f0 follows I0.
 
 The trim procedure (gamma.trim) reads an AC sweep of ibp over 10 to 320 Hz at mid-code, estimates f0 from
 a biquad fit of the whole complex response near its phase zero, and returns
-code = round(((0.528 + 0.01886 × 32) × 50 Hz / f0 - 0.528) / 0.01886). Its law, 0.528 + 0.01886 × code,
-is the law above scaled to its own mid-code value. It then sweeps that code and its neighbour towards
-50 Hz and keeps the nearer. It refuses a sweep that is missing, garbled, too short,
-unsorted or without a resonance inside it, and a code outside 0 to 63. Trim at 27 C and 0.7 V.
+code = round(118 × 50 Hz / f0 - 54), the law above solved for the code that brings f0 to 50 Hz. On an
+exact tie between two codes a measured f0 picks either neighbour, and the check that follows moves the
+code by at most one step. It then sweeps that code and, unless f0 there is within 0.4 of a step of
+50 Hz, its neighbour towards 50 Hz, and keeps the nearer. It refuses a sweep that is missing, garbled,
+too short, unsorted or without a resonance inside it, and a code outside 0 to 127. Trim at 27 C and
+0.7 V.
 
 | Corner | Code | f0 before trim (Hz) | f0 after trim (Hz) | Zero-input iout before trim (pA) | after trim (pA) | at the corner's own conditions (pA) |
 |---|---|---|---|---|---|---|
@@ -116,14 +119,17 @@ zero-input value and stays there:
 
 | Corner | Code | Zero-input iout (pA) | Power-up time (ms) | Largest iout on the way (nA) |
 |---|---|---|---|---|
-| tt, 27 C, 0.7 V | 26 | 136.77 | 335 | 42.2 at 16 ms |
-| slow_cold, 0 C, 0.65 V | 48 | 126.03 | 660 | 6.6 at 27 ms |
-| fast_hot, 50 C, 0.8 V | 8 | 150.34 | 187 | 63.1 at 9 ms |
+| tt, 27 C, 0.7 V | 66 | 60.16 | 1059 | 53.8 at 22 ms |
+| slow_cold, 0 C, 0.65 V | 112 | 50.70 | 1704 | 6.1 at 137 ms |
+| fast_hot, 50 C, 0.8 V | 26 | 73.59 | 742 | 89.3 at 10 ms |
 
-These come from `make powerup` (benches/powerup.py, transistors with the extracted band-pass core) on the
-circuits of commit 2ae4721. iout overshoots to tens of nanoamperes while the bias lines charge, so the
-next stage should ignore iout for the first second after power-up. The bias core alone starts within
-9.5 ms (startup row).
+These come from `make powerup` (benches/powerup.py, transistors with the extracted band-pass core) on
+commit 7ec6ca1, in a clone outside the project. iout overshoots to tens of nanoamperes while the bias
+lines charge, so the next stage should ignore iout for the first 2 s after power-up. The power-up is
+longer than with the earlier channel (335 ms at tt on the circuits of commit 2ae4721, with a four-unit
+pedestal and a 5% band around 137 pA in place of 60 pA); which part of the change sets it was not studied. The bias core alone starts within
+@STARTUP_MAX@ ms (startup row), and within 10.63 ms over ten mismatch samples at each corner and both
+ramps (`make startup-samples` on commit 5821dd4, schematic bias blocks; slow_cold, 10 ms ramp, sample 2).
 
 ## Behavioural model
 
