@@ -22,7 +22,7 @@ The trim runs at 27 C and 0.7 V, as in production, and the rows with `at` condit
 f0_fixed_code figures of slow_cold_high and fast_hot_low are those of slow_cold and fast_hot. Q, noise and
 the channel figures are at the corner's own supply and temperature.
 
-.. list-table:: Start-up and power
+.. list-table:: Start-up and power (schematic)
    :header-rows: 1
 
    * - Corner
@@ -31,32 +31,32 @@ the channel figures are at the corner's own supply and temperature.
      - Power at 27 C, 0.7 V (nW)
      - Core current (nA)
    * - slow_cold
-     - 0.256
-     - 9.48
-     - 12.85
-     - 2.20
+     - 1.261
+     - 10.52
+     - 12.56
+     - 2.21
    * - slow_cold_high
-     - 0.130
-     - 7.82
-     - 12.85
-     - 2.20
+     - 0.446
+     - 8.74
+     - 12.56
+     - 2.21
    * - fast_hot_low
-     - 0.075
-     - 6.71
-     - 21.88
-     - 3.76
+     - 0.167
+     - 6.54
+     - 21.38
+     - 3.75
    * - slow_passives_fast
-     - 0.109
-     - 8.20
-     - 22.02
-     - 3.78
+     - 0.470
+     - 8.97
+     - 21.54
+     - 3.79
    * - fast_passives_slow
-     - 0.112
-     - 6.30
-     - 12.80
+     - 0.345
+     - 6.71
+     - 12.51
      - 2.19
 
-.. list-table:: Band-pass (extracted)
+.. list-table:: Band-pass (schematic)
    :header-rows: 1
 
    * - Corner
@@ -66,98 +66,111 @@ the channel figures are at the corner's own supply and temperature.
      - f0 at the fixed code, 0 to 50 C, 0.65 to 0.8 V (Hz)
      - Q at the corner
      - Noise at the corner (pA rms)
+     - Least headroom over the four conditions (UT)
    * - slow_cold
-     - 48
-     - 39.89
-     - 50.31
-     - 46.53 to 53.89
-     - 2.096
-     - 1.16
+     - 112
+     - 35.82
+     - 50.13
+     - 46.62 to 53.40
+     - 2.007
+     - 0.655
+     - 5.01
    * - slow_cold_high
-     - 48
-     - 39.89
-     - 50.31
-     - 46.53 to 53.89
-     - 2.109
-     - 1.17
+     - 112
+     - 35.82
+     - 50.13
+     - 46.62 to 53.40
+     - 2.015
+     - 0.654
+     - 5.01
    * - fast_hot_low
-     - 8
-     - 81.97
-     - 49.64
-     - 46.03 to 53.23
-     - 2.071
-     - 1.10
+     - 26
+     - 73.33
+     - 50.02
+     - 46.57 to 53.35
+     - 1.950
+     - 0.827
+     - 4.56
    * - slow_passives_fast
-     - 8
-     - 82.02
-     - 49.76
-     - 45.91 to 53.39
-     - 2.133
-     - 0.96
+     - 25
+     - 73.89
+     - 49.83
+     - 46.25 to 53.16
+     - 2.043
+     - 0.634
+     - 5.04
    * - fast_passives_slow
-     - 47
-     - 39.88
-     - 49.68
-     - 46.07 to 53.29
-     - 2.029
-     - 1.27
+     - 113
+     - 35.58
+     - 50.15
+     - 46.69 to 53.52
+     - 1.907
+     - 0.788
+     - 4.55 (see below)
 
-.. list-table:: Channel
+.. list-table:: Channel (schematic)
    :header-rows: 1
 
    * - Corner
      - Zero-input iout (pA)
      - iref (pA)
      - ref_offset (pA)
+     - LOG_lp diode at zero input (pA)
      - 50 pA output (pA)
      - 100 pA output (pA)
      - Ratio
    * - slow_cold
-     - 126.02
-     - 132.31
-     - 6.29
-     - 4.157
-     - 17.59
-     - 4.232
+     - 50.70
+     - 55.57
+     - 4.88
+     - 51.06
+     - 3.908
+     - 15.57
+     - 3.984
    * - slow_cold_high
-     - 130.85
-     - 134.24
-     - 3.39
-     - 4.454
-     - 18.83
-     - 4.228
-   * - fast_hot_low
-     - 144.07
-     - 146.16
-     - 2.09
-     - 3.714
-     - 15.56
-     - 4.189
-   * - slow_passives_fast
-     - 124.60
-     - 128.05
-     - 3.45
-     - 4.926
-     - 21.08
-     - 4.280
-   * - fast_passives_slow
-     - 150.08
-     - 155.36
-     - 5.28
-     - 3.555
-     - 14.69
+     - 54.47
+     - 56.14
+     - 1.67
+     - 54.49
      - 4.132
+     - 16.52
+     - 3.999
+   * - fast_hot_low
+     - 68.71
+     - 62.09
+     - 6.61
+     - 67.14
+     - 3.450
+     - 13.84
+     - 4.013
+   * - slow_passives_fast
+     - 54.57
+     - 53.91
+     - 0.65
+     - 54.65
+     - 4.496
+     - 17.95
+     - 3.993
+   * - fast_passives_slow
+     - 67.34
+     - 66.03
+     - 1.31
+     - 66.74
+     - 3.346
+     - 13.39
+     - 4.002
 
-Every block works at every crossing: the core starts, the trim lands with codes to spare (8 to 48 of 0 to
-63), and every row of the specification that these benches judge is met. Two own or typical-only figures
-fall outside their bands here:
+Every block works at every crossing: the core starts within 10.52 ms of a 10 ms ramp, the trim lands with
+codes to spare (25 to 113 of 0 to 127, at least 14 from an end), and every row of the specification that
+these benches judge is met, the 100 pA output between 13.39 and 17.95 pA and the noise at most 0.92 pA
+(fast_passives_slow, 50 C, 0.65 V). Two figures need a word:
 
-- ref_offset is 6.29 pA at slow_cold and 5.28 pA at fast_passives_slow (at most 4 pA). The row is already
-  missed at tt and is listed in signoff/pending with its cause (Design notes, The reference output misses
-  the zero-input output).
-- The 100 pA output is 21.08 pA at slow_passives_fast. energy_out_typ (13.3 to 20 pA) is the
-  specification's typical-only row, and the corner row energy_out (10 to 25 pA) holds it; signoff sim
-  prints the typical row at every corner it runs, and marks it missed there.
-
-The start-up times at slow_cold_high and fast_hot_low are the same as the earlier record in the design
-notes (Design notes, The start-up bench runs at an abstol of 1 fA).
+- ref_offset is 4.88 pA at slow_cold and 6.61 pA at fast_hot_low (at most 4 pA). The row is also missed
+  over the mismatch samples of the sign-off corners and is listed in signoff/pending with its cause (Design notes, The reference
+  output misses the zero-input output).
+- The headroom at fast_passives_slow first read 0.053 UT at 50 C and 0.65 V. The device was the bias
+  core's start-up sense switch xsense, in triode by design at 1.5 mV of VDS, which the headroom judge now
+  leaves out by name (Design notes, The I0_lp chain takes one geometry). The band-pass bench at that crossing
+  alone, rerun with the judge of this repair on the same circuits (`signoff sim benches/crossings.toml
+  bandpass --corner fast_passives_slow --samples 0`, 62 s of wall time, 5 min 30 s of user CPU), reads at
+  least 4.553 UT, at 0 C and 0.65 V, with every other figure of the table above unchanged.
