@@ -543,6 +543,36 @@ running, and the settling that followed had no operating point (a singular matri
 The held point gives start levels only, so a tighter run now takes it at the sign-off's reltol of 1e-4,
 and a bias point whose I0 is under 50 pA is refused. The floor run then went through (doc/floor.rst).
 
+A tighter reltol missed a tone's first point
+--------------------------------------------
+
+The clean-clone CI run of commit 65eccbb (started 23:11 UTC on 2026-12-24) ended in SIGNOFF FAIL for
+signoff/gamma_channel.toml: rejection_10hz had no value at fast_hot. After the 50 Hz pair, the selectivity
+bench runs its 10 Hz pair at reltol 1e-5, and there (50 C, 0.8 V, code 26) Newton missed the first point of
+the silent record; dynamic gmin stepping, true gmin stepping and source stepping failed in turn, and
+ngspice's transient op started the record at iout 316.3 pA against the operating point's 73.6 pA, which
+the bench's check on a record's first point refused. The same run with the same deck failed the same way
+in `signoff sim signoff/gamma_channel.toml selectivity --corner fast_hot` on a copy of that commit.
+
+Work-tree runs of the fast_hot deck, each from the operating point at 50 C, 0.8 V and code 26, showed that
+the operating point itself, taken again at 1e-5 from node sets on it, is reached by Newton, and so is the
+first point of a record at 1e-4. The first point at 1e-5 still missed with itl1 raised to 5000, with the
+node sets and start levels from the 1e-5 operating point, and with the trim pins' start levels left out of
+the deck. What the first point has and the operating point has not is the start levels that hold the inner
+node of each state capacitor, behind the kit's 55 mOhm series resistor, at its operating level; a run
+without them could not be made, since the settling transients need them. A uic record, which skips that
+point, starts the devices' inner nodes at 0 V and is no tone from the operating point. ngspice's resume
+after a breakpoint did not take an option changed in between, so the first point cannot run at 1e-4 and
+the rest at 1e-5.
+
+Fix: where a record of the 10 Hz pair misses its first point at 1e-5, both records run again at the run's
+own reltol (1e-4; the floor run has no looser one and fails), and the bench prints reltol_10hz, the reltol
+that the pair ran at (test_selectivity_pair). Reltol alone moves the 10 Hz output little: at tt and code 66
+the pair read 162.748 fA at 1e-4 and 162.723 fA at 1e-5 (work-tree run in one session, extracted band-pass,
+the rest schematic). At fast_hot the pair ran at 1e-4 and gave an output of 142.6 fA and a rejection of
+40.01 dB against the 30 dB limit (`signoff sim` of the selectivity bench at fast_hot on the work tree of
+this change).
+
 The band-pass noise came through the vdc line
 ---------------------------------------------
 

@@ -47,7 +47,7 @@ clean-clone CI run named in the README (@CI_RUN@) unless a row names another run
        A settled output of zero or less raises.
      - make floor (channel and selectivity at tt with reltol and the step cut tenfold), pytest
        test_measure zero and negative cases. The tone benches run at reltol 1e-4 and the 10 Hz pair of the
-       selectivity bench at 1e-5; the floor run is recorded in doc/floor.rst (D7). Status: open in part,
+       selectivity bench at 1e-5 (1e-4 where a record's first point is missed); the floor run is recorded in doc/floor.rst (D7). Status: open in part,
        the floor of the 10 Hz output (signoff/pending, floor_selectivity).
    * - R4
      - A Q of 2 peak is 0.007 dB down 1% away, so a grid-point estimate errs by half the spacing.
@@ -198,7 +198,8 @@ clean-clone CI run named in the README (@CI_RUN@) unless a row names another run
      - the floor run recorded in doc/floor.rst. Status: open in part. The channel's figures move by less
        than a tenth of their tolerance and the channel keeps reltol 1e-4. The rejection moves by 1.44 dB
        at the floor, more than a tenth of its margin; the selectivity bench runs its 10 Hz pair at
-       reltol 1e-5. The 10 Hz output scatters with the step (0.151 to 0.178 pA from 20 us down to 1 us)
+       reltol 1e-5, or at 1e-4 where a record's first point is missed (Design notes, A tighter reltol
+       missed a tone's first point). The 10 Hz output scatters with the step (0.151 to 0.178 pA from 20 us down to 1 us)
        instead of converging, which is listed in signoff/pending (floor_selectivity). Those floor runs
        were made with the 30/30 um LOG_lp capacitor and read 39.94 dB at their lowest at tt; in the CI run
        of commit 47a381f the rejection is 37.90 dB at slow_cold and 40.83 dB at tt, above its 30 dB.

@@ -1,13 +1,14 @@
 Numerical floor
 ===============
 
-The tone benches run at reltol 1e-4 with a maximum step of 20 us (gamma.bench, OPTIONS and STEP), where
-the numerical-floor budget of the Gamma channel architecture (Budgets) sets reltol at most 1e-5;
-since commit 555e148 the selectivity bench runs its 10 Hz pair at 1e-5. The departure stands only where
-the floor run moves no figure by more than a tenth of its tolerance (Design review, Review of the first
-cut, D7). The floor run is `make floor`: the channel and selectivity benches at tt with reltol 1e-5 and
-a 2 us step (benches/floor.toml, GAMMA_FLOOR=1), nominal devices, extracted band-pass, the rest
-schematic.
+The tone benches run at reltol 1e-4 with a maximum step of 40 us since commit 6435ffd (gamma.bench,
+OPTIONS and STEP; 20 us before it), where the numerical-floor budget of the Gamma channel architecture
+(Budgets) sets reltol at most 1e-5; since commit 555e148 the selectivity bench runs its 10 Hz pair at 1e-5,
+or at the run's own 1e-4 where a record of the pair misses its first point (Design notes, A tighter reltol
+missed a tone's first point). The departure stands only where the floor run moves no figure by more than a
+tenth of its tolerance (Design review, Review of the first cut, D7). The floor run is `make floor`: the
+channel and selectivity benches at tt with reltol 1e-5 and a tenth of the step (benches/floor.toml,
+GAMMA_FLOOR=1), nominal devices, extracted band-pass, the rest schematic.
 
 Tolerance here is the half-width of a two-sided band of the specification (f0_trimmed 1.5 Hz,
 energy_out_typ 3.35 pA, ratio_100_50 0.6) and the limit of the own row ref_offset (4 pA, a band of

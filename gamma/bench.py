@@ -65,6 +65,10 @@ FINGERPRINT = ("@n.xdut.xcore.xpa.nsg13_lv_pmos[delvto]", "@n.xdut.xlog.xn1.nsg1
 PORTS = ("iout", "ibp", "iref")
 
 
+class FirstPointError(OperatingPointError):
+    """The first point of a transient from the operating point is not that point."""
+
+
 def i0_of(values):
     """I0, a tenth of the trimmed current through the mirror diode's ten units."""
     missing = [name for name in I0_UNITS if name not in values]
@@ -165,6 +169,7 @@ class Channel:
         self.step = STEP / 10 if self.floor else STEP
         self.settle_step = SETTLE_STEP / 10 if self.floor else SETTLE_STEP
         self.reltol = 1e-5 if self.floor else 1e-4
+        self.own_reltol = self.reltol
 
         # Take the upper levels from circuits/ unless the netlist already holds them (a drawn block)
         netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text() \
@@ -465,6 +470,12 @@ class Channel:
             self.step = min(self.step, step)
         progress(f"{self.name}: reltol {self.reltol:g} and step {self.step:g} s from here on")
 
+    def relax(self):
+        """Run the next analyses at the run's own reltol again, after tighten; the step stays."""
+        self.reltol = self.own_reltol
+        self.session.run(f"option reltol={self.reltol:g}")
+        progress(f"{self.name}: reltol {self.reltol:g} from here on")
+
     def tone(self, amplitude, frequency, length, ports=("iout",)):
         """A tone from the operating point, recorded at the ports."""
         self._hold_levels()
@@ -477,7 +488,7 @@ class Channel:
         # The record must start at the operating point, or the transient took another state
         start = float(np.real(self.session.vector("i(vmiout)"))[0])
         if abs(start - self.state["iout"]) > 1e-3 * abs(self.state["iout"]) + 1e-15:
-            raise OperatingPointError(f"tone transient starts at iout {start:.4g} A, "
+            raise FirstPointError(f"tone transient starts at iout {start:.4g} A, "
                                       f"not at the operating point's {self.state['iout']:.4g} A")
         self.session.run("alter @isig[sin] = [ 0 0 50 ]")
         return time, {port: np.real(self.session.vector(f"i(vm{port})")) for port in ports}
