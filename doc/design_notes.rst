@@ -191,7 +191,7 @@ code needs at least 50 fixed units, and a span of the 2.67:1 that the corners an
 With 54 fixed units the largest step is 1/54, 1.85% at code 0, and the 23-unit diode puts the units that
 the old codes 2 and 52 used at codes 9 and 113, with about ten codes to spare at each end.
 
-.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, TBD_TRIMLAW_RUN)
+.. list-table:: Trim law of the bias blocks alone (trimlaw bench, schematic, CI run of commit 64a6e78)
    :header-rows: 1
 
    * - Corner
@@ -200,12 +200,47 @@ the old codes 2 and 52 used at codes 9 and 113, with about ten codes to spare at
      - Code 0 / mid-code
      - Code 127 / mid-code
      - Mid-code current (nA)
-TBD_TRIMLAW_ROWS
+   * - tt
+     - 0.850
+     - 1.849
+     - 0.4579
+     - 1.5336
+     - 2.958
+   * - slow_cold
+     - 0.849
+     - 1.849
+     - 0.4581
+     - 1.5335
+     - 1.988
+   * - fast_hot
+     - 0.850
+     - 1.847
+     - 0.4584
+     - 1.5332
+     - 4.590
 
-The codes that the trim chose in TBD_CODES_RUN (extracted band-pass, the rest schematic) are listed
-below, for all ten samples of each corner.
+The codes that the trim chose in the clean-clone CI run of commit 64a6e78 (extracted band-pass, the rest
+schematic) are listed below, for the plain corner and all ten samples of each corner.
 
-TBD_CODES_TABLE
+.. list-table:: Trimmed codes, the plain corner and mismatch samples 1 to 10 (channel bench)
+   :header-rows: 1
+
+   * - Corner
+     - Plain
+     - Samples 1 to 10
+     - Nearer end
+   * - tt
+     - 66
+     - 64, 62, 68, 70, 66, 65, 63, 67, 72, 63
+     - 55 codes
+   * - slow_cold
+     - 112
+     - 109, 107, 115, 118, 112, 111, 108, 114, 120, 108
+     - 7 codes
+   * - fast_hot
+     - 26
+     - 25, 24, 28, 29, 26, 25, 24, 27, 30, 24
+     - 24 codes
 
 Two earlier forms failed:
 
@@ -507,6 +542,40 @@ the work tree, extracted band-pass, the rest schematic):
    and xfw): sigma 5.88, 5.56 and 6.48 pA, the 100 pA output 11.03 to 19.80 pA over the 30 samples, the
    model inside its fit, and leak_lp 0.244 pA. Taken.
 
+The clean-clone CI run of commit 64a6e78 gives the same spread over the ten samples of each corner
+(channel bench, extracted band-pass, the rest schematic; sigma is the sample standard deviation over the
+ten samples, as the own row zero_out_sigma takes it):
+
+.. list-table:: Spread over ten mismatch samples at each corner (channel bench, CI run of commit 64a6e78)
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of the zero-input output (pA)
+     - 100 pA output, mean and sigma (pA)
+     - 100 pA output, least to greatest (pA)
+     - iout less iref, signed, least to greatest (pA)
+   * - tt
+     - 5.88
+     - 15.69, 2.89 (18.4 %)
+     - 12.19 to 19.55
+     - -17.74 to 4.14
+   * - slow_cold
+     - 5.56
+     - 15.43, 3.21 (20.8 %)
+     - 11.50 to 19.80
+     - -23.32 to -1.97
+   * - fast_hot
+     - 6.48
+     - 14.57, 2.46 (16.9 %)
+     - 11.03 to 17.85
+     - -5.21 to 17.91
+
+The zero-input output now meets its 10 pA sigma at every corner, but the 100 pA output still spreads by
+17 to 21 % over the samples, against 17 to 25 % with the 0.15/15 um chain and 13.7 % at tt with the
+earlier 0.5/50 um pairs (Design review, F1). Which devices set that spread was not run down here. Every
+sample stays inside energy_out's 10 to 25 pA (own row energy_out_samples), with 1.03 pA to spare at
+fast_hot sample 3.
+
 So the mirrors are not where the spread comes from, and 0.25/25 um is the largest pair that leak_lp
 allows on vlpo. At 6.25 um2 a device is off by about 2.7 % from VT and 1.6 % from its width. The pedestal
 dropped from four I0_lp units to one, which cuts the current that the gain error multiplies from about
@@ -517,10 +586,11 @@ unit. The squarer's offset, which that diode also carries, was cut at the same t
 fast_hot point.
 
 The vdc_lp replica xpvdclp is now 0.25/25 um too, so vdc_lp tracks the chain's own VSG over the corners
-(Design review, F5). With the replica matched, the smallest headroom was 4.47 UT, at the sinks of the
-second integrator's cells xfw and xref at slow_cold, 0 C and 0.65 V, whose 3/21 um hv pmos feedback
-devices needed 0.545 V of VSG there. At 4.5/21 um they leave their sinks about 5 UT; the smallest
-headroom is then @HEADROOM_WHERE@, and the loops keep @PM@ deg at the least.
+(Design review, F5). With the replica matched, the smallest headroom was 4.47 UT, at the sinks of the second
+integrator's cells xfw and xref at slow_cold, 0 C and 0.65 V, whose 3/21 um hv pmos feedback devices needed
+0.545 V of VSG there. At 4.5/21 um they leave their sinks about 5 UT; the smallest headroom is then 4.56 UT,
+at the lv pmos output devices xp2 of the low-pass's E+ cells xref and xfb at fast_hot, 50 C and 0.65 V
+(band-pass bench, the clean-clone CI run of commit 64a6e78), and the loops keep 66.4 deg at the least.
 
 The headroom judged by the band-pass bench first read -5.3 UT: the extraction names a device's two
 channel terminals in either order, and the bench took a pmos's VSD as source less drain by name. The bench
@@ -576,8 +646,8 @@ this change).
 The band-pass noise came through the vdc line
 ---------------------------------------------
 
-The noise bench ranked the bias core's devices first, 42 to 59% of the band-pass output noise (doc/noise.rst
-of the last landing), which looked like the core's flicker noise riding on every copy of I0. Three scratch
+The noise bench ranked the bias core's devices first, 42 to 59% of the band-pass output noise (the CI run
+of commit 4acbdcf, which doc/noise.rst recorded then), which looked like the core's flicker noise riding on every copy of I0. Three scratch
 runs of the band-pass bench's own method at tt, code 26 of the six-bit trim, showed otherwise:
 
 - core devices of four times the area: 1.10 to 0.99 pA rms

@@ -16,7 +16,135 @@ energy_out_typ 3.35 pA, ratio_100_50 0.6) and the limit of the own row ref_offse
 sign-off run, 41.38 dB less 30 dB, and a tenth of it is 1.14 dB. Figures without a row (f0 before trim,
 the zero-input output, the 50 pA output, the shifts of ibp) are listed for comparison only.
 
-Both floor runs were made on commit b6a2e50, in a clone in a run folder outside the project, on one
+The floor run of commit 7ec6ca1
+-------------------------------
+
+`make floor` ran on commit 7ec6ca1, in a clone outside the project, after the changes that cut the sign-off
+time (the headroom judged in the band-pass bench, the node listing from a 2 ns transient, one-pass noise
+totals), with the 0.25/25 um I0_lp chain and the one-unit pedestal: the channel bench in 566 s and the
+selectivity bench in 972 s, one ngspice thread each. Its headers name the seven other blocks as schematics,
+so the band-pass is its extracted layout, as in CI. The circuits, benches and configurations of commit
+7ec6ca1 are those of commit 64a6e78 but for the selectivity bench's fallback to reltol 1e-4, which the CI
+run's selectivity bench at tt did not take (it printed reltol_10hz = 1e-05). The sign-off figures are those of the
+tt nominal runs of the clean-clone CI run of commit 64a6e78. The rejection's margin there is 9.652 dB, so
+a tenth of it is 0.965 dB.
+
+.. list-table:: Floor run of commit 7ec6ca1 against the CI run of commit 64a6e78 at tt (nominal, extracted band-pass)
+   :header-rows: 1
+
+   * - Figure
+     - Sign-off run
+     - Floor run
+     - Change
+     - A tenth of the tolerance
+     - Within
+   * - f0_trimmed_hz (f0_trimmed)
+     - 50.1889
+     - 50.189
+     - +0.0001
+     - 0.15
+     - yes
+   * - out_100pa_pa (energy_out_typ)
+     - 15.625
+     - 15.601
+     - -0.024
+     - 0.335
+     - yes
+   * - ratio_100_50 (ratio_100_50)
+     - 3.99792
+     - 3.9995
+     - +0.0016
+     - 0.06
+     - yes
+   * - ref_offset_pa (ref_offset)
+     - 0.01081
+     - 0.01076
+     - -0.00005
+     - 0.4
+     - yes
+   * - rejection_10hz_db (rejection_10hz)
+     - 39.652
+     - 39.377
+     - -0.275
+     - 0.965
+     - yes
+   * - out_50hz_pa (selectivity)
+     - 15.619
+     - 15.601
+     - -0.018
+     - no row
+     -
+   * - out_10hz_pa (selectivity)
+     - 0.16257
+     - 0.1676
+     - +0.0050
+     - no row
+     -
+   * - trim_code
+     - 66
+     - 66
+     - 0
+     - no row
+     -
+   * - f0_mid_hz
+     - 49.3657
+     - 49.365
+     - -0.0007
+     - no row
+     -
+   * - q
+     - 1.98913
+     - 1.9888
+     - -0.0003
+     - no row
+     -
+   * - zero_out_pa
+     - 60.1557
+     - 60.156
+     - +0.0003
+     - no row
+     -
+   * - iref_pa
+     - 60.1665
+     - 60.166
+     - -0.0005
+     - no row
+     -
+   * - lp_diode_pa
+     - 60.1262
+     - 60.126
+     - -0.0002
+     - no row
+     -
+   * - out_50pa_pa
+     - 3.90828
+     - 3.9007
+     - -0.0076
+     - no row
+     -
+   * - ibp_shift_50pa_pa
+     - -0.1575
+     - -0.1792
+     - -0.0217
+     - no row
+     -
+   * - ibp_shift_100pa_pa
+     - -0.6694
+     - -0.6915
+     - -0.0221
+     - no row
+     -
+
+Every figure with a row moves by less than a tenth of its tolerance, the rejection by 0.28 dB against its
+0.965 dB, so the sign-off time changes moved no figure past that bound. The 10 Hz output reads 0.168 pA at
+the floor against 0.163 pA in CI, inside the spread of 0.151 to 0.178 pA that the earlier runs below found
+over the step on the earlier channel, and it still has no floor of its own (signoff/pending,
+floor_selectivity).
+
+The earlier floor runs
+----------------------
+
+The earlier floor runs were made on commit b6a2e50, in a clone in a run folder outside the project, on one
 ngspice thread each, side by side: the channel in 1066 s and the selectivity bench in 2215 s. The
 sign-off figures are those of the tt nominal runs of the clean-clone CI runs of commits 4acbdcf and
 2850a2b, which gave the same figures.

@@ -13,6 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
+
+# The seven-bit trim: codes 0 to 127, mid-code 64
+TRIM_CODES = 128
+MID_CODE = 64
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 
 
@@ -98,10 +102,10 @@ def trim_law(run, out, source):
             words = line.split()
             if len(words) == 3 and words[0].isdigit():
                 law[int(words[0])] = float(words[1])
-        if sorted(law) != list(range(64)):
-            raise PlotError(f"{path} does not hold all 64 codes")
-        codes = np.arange(64)
-        axis.plot(codes, [law[code] / law[32] for code in codes], color=COLOURS[corner], label=corner)
+        if sorted(law) != list(range(TRIM_CODES)):
+            raise PlotError(f"{path} does not hold all {TRIM_CODES} codes")
+        codes = np.arange(TRIM_CODES)
+        axis.plot(codes, [law[code] / law[MID_CODE] for code in codes], color=COLOURS[corner], label=corner)
     axis.axhline(0.7, color="grey", linewidth=0.5)
     axis.axhline(1.3, color="grey", linewidth=0.5)
     axis.set_xlabel("trim code")
@@ -119,7 +123,7 @@ def amplitude(records, out, source):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(values["amplitude_pa"], values["square_law_pa"], ":", color="grey", label="square law through 100 pA")
     axis.loglog(values["amplitude_pa"], values["model_pa"], "-o", color="black", markersize=3,
-                label="model (no run above 140 pA, see doc/records.rst)")
+                label="model (no run above 150 pA, see doc/records.rst)")
     known = np.isfinite(values["transistors_pa"])
     axis.loglog(values["amplitude_pa"][known], values["transistors_pa"][known], "s", color="tab:red",
                 label="transistors")

@@ -20,64 +20,78 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (vdc 0.345 V at tt and code 66, band-pass bench of @CI_RUN@) | signal current, class A down to -I0 |
-| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of @CI_RUN@) |
+| iin | input | near vdc (vdc 0.345 V at tt and code 66, model bench of the CI run of commit 64a6e78) | signal current, class A down to -I0 |
+| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of the CI run of commit 64a6e78) |
 | ibp | output | a 5/10 um lv nmos diode load | a copy of the band-pass current, I0 + ibp, read by the trim procedure |
 | iref | output | a 5/10 um lv nmos diode load | a copy of I0_lp + I_ped that the next stage subtracts from iout |
 | trim0 to trim6 | input | 0 or vdd | static trim code, trim0 the least significant bit, mid-code 64; every bias current is (54 + code)/118 of its mid-code value |
 
 ## Results
 
-The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 47a381f
-(2026-12-24, started 02:05 UTC, `CI=true bash .ci/run` with an empty HOME, 1636 s on 8 cores). That run
-ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for signoff/gamma_channel.toml. The one
-row that fails, ref_offset, stands in signoff/pending, and so does the stretch row dynamic_range, which
-signoff prints without failing the run. The faults check caught the two planted circuit faults of the
-channel (start-up injection, low-pass compensation) and the layout fault of the band-pass.
+The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 64a6e78
+(2026-12-24, started 23:55 UTC, `CI=true bash .ci/run` with an empty HOME and a plain PATH, 921 s on 8
+cores). That run ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for
+signoff/gamma_channel.toml. The one row that fails, ref_offset, stands in signoff/pending with its best
+figure; every other row of the specification and of the project's own is met at every corner, and the
+stretch rows thd and dynamic_range are met too. signoff/pending also holds two open items of the
+project's own that no row of this run fails: floor_selectivity (the 10 Hz output has no numerical floor)
+and model_overload (the model stops on tones of 200 pA and more). The faults check caught the two planted circuit faults of
+the channel (start-up injection, low-pass compensation) and the layout fault of the band-pass.
 
 Where the figures come from:
 
 - From the extracted band-pass core, with every other block from its schematic: f0_trimmed,
-  f0_fixed_code, q, noise (bandpass bench), ratio_100_50, energy_out_typ, energy_out and ref_offset
-  (channel bench), rejection_10hz (selectivity bench), power and thd. signoff's status column says "on
-  the schematic" for these rows because the other blocks have no layout.
+  f0_fixed_code, q, noise and headroom (bandpass bench; headroom is judged at the bench's own operating
+  points from the netlists that it simulated, so the band-pass's devices are the extracted ones),
+  ratio_100_50, energy_out_typ, energy_out, ref_offset and the own rows q_samples, trim_code_margin,
+  energy_out_samples, zero_out_sigma and lp_class_a (channel bench, ten mismatch samples at each corner
+  besides the plain corner), rejection_10hz (selectivity bench), power and thd. signoff's status column
+  says "on the schematic" for these rows because the other blocks have no layout.
 - From the model against those transistors: model_agreement (model bench). From the model alone:
   dynamic_range, whose noise is fitted to the transistors' `.noise` at the same corner.
-- From the schematic alone: loop_stability (loops bench) and headroom, whose benches probe the
-  schematic's instance names inside the band-pass.
-- From the bias blocks alone (schematic): startup and the three trim rows (trimlaw bench).
+- From the schematic alone: loop_stability (loops bench), whose bench probes the schematic's instance
+  names inside the band-pass, and leak_lp (leakage bench), which has no band-pass in it.
+- From the bias blocks alone (schematic): startup and the four trim rows trim_step, trim_step_own,
+  trim_low_end and trim_high_end (code 127) (trimlaw bench).
 - q_drawn (signoff/bandpass.toml): the drawn band-pass alone, from its extracted netlist.
 
 The channel, signoff/gamma_channel.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 49.643 | Hz | fast_hot temp=27 vdd=0.7 | 49.643 | 50.308 | met on the schematic |
-| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 46.032 | Hz | fast_hot temp=0 vdd=0.65 | 46.032 | 53.892 | met on the schematic |
-| band-pass Q | at least 1.7, at most 2.3 | 2.1058 |  | fast_hot | 2.0914 | 2.1058 | met on the schematic |
-| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 4.1488 |  | slow_cold sample 2 | 4.0275 | 4.1488 | met on the schematic |
-| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 37.901 | dB | slow_cold | 37.901 | 40.828 | met on the schematic |
-| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 1.1614 | pA | slow_cold | 1.0976 | 1.1614 | met on the schematic |
-| supply power at 0.7 V and 27 C | at most 30 | 21.879 | nW | fast_hot temp=27 vdd=0.7 | 12.851 | 21.879 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 16.681 | pA | tt | 16.681 | 16.681 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 14.922 | pA | fast_hot | 14.922 | 16.681 | met on the schematic |
-| smallest phase margin over the channel's local feedback loops | at least 45 | 50.642 | deg | fast_hot | 50.642 | 55.151 | met on the schematic |
-| bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 9.484 | ms | slow_cold ramp_time=0.01 | 0.069341 | 9.484 | met on the schematic |
-| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 | 4.5862 | % | slow_cold | 0.69605 | 4.5862 | met on the schematic |
-| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.90987 | % | fast_hot | 0.73646 | 0.90987 | met on the schematic (stretch) |
-| 100 pA peak against integrated input noise (model) | at least 40 | 38.761 | dB | slow_cold | 38.761 | 39.241 | missed on the schematic (stretch) |
-| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 24.574 | pA | slow_cold sample 9 | 0.019718 | 24.574 | missed on the schematic |
-| smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.7711 | UT | fast_hot temp=0 vdd=0.65 | 4.7711 | 5.214 | met on the schematic |
-| largest trim step as a percent of the mid-code trimmed current | at most 2 | 1.6675 | % | fast_hot | 1.6671 | 1.6675 | met on the schematic |
-| code 0 trimmed current over the mid-code current | at most 0.7 | 0.46725 |  | slow_cold | 0.46699 | 0.46725 | met on the schematic |
-| code 63 trimmed current over the mid-code current | at least 1.3 | 1.5162 |  | slow_cold | 1.5162 | 1.5164 | met on the schematic |
+| f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 50.189 | Hz | tt temp=27 vdd=0.7 | 50.015 | 50.189 | met on the schematic |
+| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 53.486 | Hz | tt temp=50 vdd=0.8 | 46.566 | 53.486 | met on the schematic |
+| band-pass Q | at least 1.7, at most 2.3 | 1.9813 |  | fast_hot | 1.9813 | 2.0068 | met on the schematic |
+| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 3.971 |  | slow_cold sample 6 | 3.971 | 4.0217 | met on the schematic |
+| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 37.653 | dB | slow_cold | 37.653 | 40.008 | met on the schematic |
+| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 0.81871 | pA | fast_hot | 0.65461 | 0.81871 | met on the schematic |
+| supply power at 0.7 V and 27 C | at most 30 | 21.382 | nW | fast_hot temp=27 vdd=0.7 | 12.559 | 21.382 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 15.625 | pA | tt | 15.625 | 15.625 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 14.279 | pA | fast_hot | 14.279 | 15.625 | met on the schematic |
+| smallest phase margin over the channel's local feedback loops | at least 45 | 66.449 | deg | fast_hot | 66.449 | 67.466 | met on the schematic |
+| bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 10.518 | ms | slow_cold ramp_time=0.01 | 0.19102 | 10.518 | met on the schematic |
+| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 | 3.3564 | % | fast_hot | 0.94352 | 3.3564 | met on the schematic |
+| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.24993 | % | slow_cold | 0.14356 | 0.24993 | met on the schematic (stretch) |
+| 100 pA peak against integrated input noise (model) | at least 40 | 41.777 | dB | fast_hot | 41.777 | 43.721 | met on the schematic (stretch) |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 23.324 | pA | slow_cold sample 4 | 1.7238 | 23.324 | missed on the schematic |
+| smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.5608 | UT | fast_hot temp=50 vdd=0.65 | 4.5608 | 5.1134 | met on the schematic |
+| largest trim step as a percent of the mid-code trimmed current | at most 2 | 0.85011 | % | fast_hot | 0.84931 | 0.85011 | met on the schematic |
+| largest trim step as a percent of the trimmed current at its own code, over all 128 codes | at most 2 | 1.8493 | % | slow_cold | 1.8469 | 1.8493 | met on the schematic |
+| code 0 trimmed current over the mid-code current | at most 0.7 | 0.45841 |  | fast_hot | 0.45792 | 0.45841 | met on the schematic |
+| code 127 trimmed current over the mid-code current | at least 1.3 | 1.5332 |  | fast_hot | 1.5332 | 1.5336 | met on the schematic |
+| band-pass Q at each corner and over its ten mismatch samples, within the specification's 2 +- 15 % | at least 1.7, at most 2.3 | 1.8381 |  | fast_hot sample 1 | 1.8381 | 2.0812 | met on the schematic |
+| codes between the trimmed code and the nearer end of 0 to 127, at each corner and over its ten mismatch samples | at least 4 | 7 |  | slow_cold sample 9 | 7 | 63 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, at each corner and over its ten mismatch samples, within energy_out's limits | at least 10, at most 25 | 11.032 | pA | fast_hot sample 3 | 11.032 | 19.801 | met on the schematic |
+| sigma of the zero-input output over the ten mismatch samples at each corner | at most 10 | 6.4847 | pA | fast_hot, sigma of 10 samples | 5.5591 | 6.4847 | met on the schematic |
+| zero-input current of the LOG_lp diode, at least half an I0_lp unit, at each corner and over its ten mismatch samples | at least 14 | 39.533 | pA | slow_cold sample 2 | 39.533 | 78.559 | met on the schematic |
+| largest gate current drawn from a node of LOG_lp, the low-pass or EXP_out at mid-code, 1% of I0_lp | at most 0.3 | 0.26245 | pA | fast_hot | 0.054807 | 0.26245 | met on the schematic |
 
 The drawn band-pass, signoff/bandpass.toml (DRC clean, LVS matched with 47 devices and 7 ports, and the
 planted layout fault caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.1352 |  | fast_hot | 2.096 | 2.1352 | met |
+| band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.0353 |  | fast_hot | 2.0078 | 2.0353 | met |
 
 The datasheet (doc/datasheet.md) gives the same rows with the trim, power-up and model figures. The
 numerical floor of the tone benches is recorded in doc/floor.rst, the noise contributors in
@@ -147,7 +161,6 @@ that failed stands in signoff/pending, which lists every row not yet met and eve
 - doc/datasheet.md: what the IP does, its ports, conditions, every row with its worst figure, the trim,
   power-up, the behavioural model and the main curves
 - doc/records.rst: the long records with the model, with their commands and failures
-
 - doc/design_review.rst: the reviews of the plan, the first cut, the landed channel and the margins
   landing, with the test or run that covers each finding and its status
 - doc/design_notes.rst: design failures met while building, with cause and fix
