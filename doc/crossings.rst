@@ -165,9 +165,9 @@ codes to spare (25 to 113 of 0 to 127, at least 14 from an end), and every row o
 these benches judge is met, the 100 pA output between 13.39 and 17.95 pA and the noise at most 0.92 pA
 (fast_passives_slow, 50 C, 0.65 V). Two figures need a word:
 
-- ref_offset is 4.88 pA at slow_cold and 6.61 pA at fast_hot_low (at most 4 pA). The row is also missed
-  over the mismatch samples of the sign-off corners and is listed in signoff/pending with its cause (Design notes, The reference
-  output misses the zero-input output).
+- ref_offset is 4.88 pA at slow_cold and 6.61 pA at fast_hot_low (at most 4 pA). The row is also missed over
+  the mismatch samples of the sign-off corners and is listed in signoff/pending with its cause (Design
+  notes, The reference output misses the zero-input output).
 - The headroom at fast_passives_slow first read 0.053 UT at 50 C and 0.65 V. The device was the bias
   core's start-up sense switch xsense, in triode by design at 1.5 mV of VDS, which the headroom judge now
   leaves out by name (Design notes, The I0_lp chain takes one geometry). The band-pass bench at that crossing

@@ -1,6 +1,12 @@
 Device operating points
 =======================
 
+This record describes the channel of an earlier landing, with the six-bit trim at code 26 and the
+0.5/50 um exponential devices of the low-pass path. The channel of the CI run of commit 64a6e78 trims to
+code 66 at tt, with I0 = 300.9 pA and I0_lp = 30.06 pA (model bench), and its low-pass path uses
+0.25/25 um devices, a size that the gm/ID table does not sweep; the table below was not run again for it.
+The size of every device of this landing and its reason stand beside it in circuits/.
+
 Every device was sized from the gm/ID tables in doc/gmid_table.csv, which `make tables` sweeps in ngspice
 (one device per run, source tied to bulk, |VDS| 0.2 V, source current) and gamma.tables reads. The table
 below gives the slope factor n and the gate drive at the two bias currents of the channel, I0 = 283 pA and
