@@ -102,7 +102,7 @@ PLOT_RUN ?= build/signoff/gamma_channel
 RECORDS_RUN ?= build/signoff/records.sim.records/spec/records/tt
 plots: venv
 	test -n "$(PLOT_RUN_NAME)" && test -n "$(RECORDS_RUN_NAME)" || { echo "plots: name both runs (PLOT_RUN_NAME, RECORDS_RUN_NAME)"; exit 1; }
-	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --run-name "$(PLOT_RUN_NAME)" --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
+	PYTHONPATH=. $(PYTHON) doc/plots.py --run $(PLOT_RUN) --run-name "$(PLOT_RUN_NAME)" --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
 
 # Band-pass layout from the kit's PCells, into build/gds/bandpass.gds
 layout: venv

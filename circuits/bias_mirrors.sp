@@ -42,7 +42,7 @@ xdnlp9 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
 xdnlp10 vbn_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1
 
 * Turn I0/10 into the low-power PMOS line
-* iref copies this line five times, so its two devices set most of iref's error
+* iref copies this line twice, so its two devices set most of iref's error
 xnvbplp vbp_lp vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u ng=1 ; one low-power NMOS leg
 xdplp vbp_lp vbp_lp vdd vdd sg13_hv_pmos w=7u l=35u ng=1   ; low-power PMOS unit, 245 um2 for 0.29 mV sigma VT, W/L 0.2 for headroom
 

@@ -22,7 +22,7 @@ xsq vdd gnd vbpo ix vdc vbn vlpin squarer
 * one unit, or a larger capacitor, the source follows the ripple and the compressor rectifies it, which lifts the
 * energy output. Its exponential devices are the chain's one geometry, 0.25/25 um (see the low-pass).
 xloglp vdd gnd vlpin vdc_lp vbn_lp log_compressor wexp=0.25u lexp=25u wfb=6u lfb=5u wsink=4u lsink=40u win=4u wcomp=28u units=4
-* pedestal, one I0_lp unit (28 pA), keeps LOG_lp class A under a negative squarer offset; the chain's gain
+* pedestal, one I0_lp unit (30 pA at tt), keeps LOG_lp class A under a negative squarer offset; the chain's gain
 * error multiplies I0_lp plus the pedestal, so each unit dropped takes about 4 pA off the zero-output spread
 xped0 vlpin vbn_lp gnd gnd sg13_hv_nmos w=4u l=40u   ; an I0_lp unit of the bias mirrors
 xlp vdd gnd vlpin vlpo vdc_lp vbn_lp vbp_lp lowpass

@@ -12,11 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+from gamma import trim  # noqa: E402
 
-# The seven-bit trim: codes 0 to 127, mid-code 64
-TRIM_CODES = 128
-MID_CODE = 64
+CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 
 
@@ -102,10 +100,10 @@ def trim_law(run, out, source):
             words = line.split()
             if len(words) == 3 and words[0].isdigit():
                 law[int(words[0])] = float(words[1])
-        if sorted(law) != list(range(TRIM_CODES)):
-            raise PlotError(f"{path} does not hold all {TRIM_CODES} codes")
-        codes = np.arange(TRIM_CODES)
-        axis.plot(codes, [law[code] / law[MID_CODE] for code in codes], color=COLOURS[corner], label=corner)
+        if sorted(law) != list(trim.CODES):
+            raise PlotError(f"{path} does not hold all {len(trim.CODES)} codes")
+        codes = np.array(trim.CODES)
+        axis.plot(codes, [law[code] / law[trim.MID_CODE] for code in codes], color=COLOURS[corner], label=corner)
     axis.axhline(0.7, color="grey", linewidth=0.5)
     axis.axhline(1.3, color="grey", linewidth=0.5)
     axis.set_xlabel("trim code")

@@ -489,7 +489,7 @@ class Channel:
         start = float(np.real(self.session.vector("i(vmiout)"))[0])
         if abs(start - self.state["iout"]) > 1e-3 * abs(self.state["iout"]) + 1e-15:
             raise FirstPointError(f"tone transient starts at iout {start:.4g} A, "
-                                      f"not at the operating point's {self.state['iout']:.4g} A")
+                                  f"not at the operating point's {self.state['iout']:.4g} A")
         self.session.run("alter @isig[sin] = [ 0 0 50 ]")
         return time, {port: np.real(self.session.vector(f"i(vm{port})")) for port in ports}
 
