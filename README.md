@@ -20,7 +20,7 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (vdc 0.345 V at tt and code 66, model bench of the CI run of commit 64a6e78) | signal current, class A down to -I0 |
+| iin | input | near vdc, which is 0.34 V at tt (code 66), 0.23 V at slow_cold (code 112) and 0.51 V at fast_hot (code 26), each at the corner's own temperature and supply (`signoff sim` of the model bench at each corner on commit 5a97265, extracted band-pass core) | signal current, class A down to -I0 |
 | iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of the CI run of commit 64a6e78) |
 | ibp | output | a 5/10 um lv nmos diode load | a copy of the band-pass current, I0 + ibp, read by the trim procedure |
 | iref | output | a 5/10 um lv nmos diode load | a copy of I0_lp + I_ped that the next stage subtracts from iout |
@@ -45,8 +45,9 @@ Where the figures come from:
   points from the netlists that it simulated, so the band-pass's devices are the extracted ones),
   ratio_100_50, energy_out_typ, energy_out, ref_offset and the own rows q_samples, trim_code_margin,
   energy_out_samples, zero_out_sigma and lp_class_a (channel bench, ten mismatch samples at each corner
-  besides the plain corner), rejection_10hz (selectivity bench), power and thd. signoff's status column
-  says "on the schematic" for these rows because the other blocks have no layout.
+  besides the plain corner), rejection_10hz (selectivity bench), power (power bench, at mid-code (64),
+  before trim) and thd. signoff's status column says "on the schematic" for these rows because the other
+  blocks have no layout.
 - From the model against those transistors: model_agreement (model bench). From the model alone:
   dynamic_range, whose noise is fitted to the transistors' `.noise` at the same corner.
 - From the schematic alone: loop_stability (loops bench), whose bench probes the schematic's instance

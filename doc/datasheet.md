@@ -3,8 +3,9 @@
 olive-gamma is a gamma-band EEG energy extractor for the always-on front end of a wearable
 neuro-monitoring chip, on IHP SG13G2. It takes the output current of an electrode amplifier, selects the
 band around 50 Hz with a Q of 2, squares it and low-pass filters the square at about 5 Hz, so that its
-output current rises by the energy of the band. The whole channel draws 12.56 to 21.38 nW from 0.7 V at 27 C over the process corners
-(power row, the clean-clone CI run of commit 64a6e78).
+output current rises by the energy of the band. The whole channel draws 12.56 to 21.38 nW from 0.7 V at
+27 C over the process corners at mid-code (64), before trim (power row, the clean-clone CI run of commit
+64a6e78).
 
 Every signal block works in the log domain, on lv pmos in weak inversion. A self-biased ΔVGS/R core sets
 the bias current I0, so the centre frequency depends ideally on one rhigh resistor and the capacitors. A
@@ -28,7 +29,7 @@ or the extracted layout of the band-pass core (the only block that is drawn).
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc (vdc 0.345 V at tt, code 66) | signal current drawn from the pin, class A down to -I0 |
+| iin | input | near vdc, which is 0.34 V at tt (code 66), 0.23 V at slow_cold (code 112) and 0.51 V at fast_hot (code 26), each at the corner's own temperature and supply (`signoff sim` of the model bench at each corner on commit 5a97265, extracted band-pass core) | signal current drawn from the pin, class A down to -I0 |
 | iout | output | near ground, into a diode load | I0_lp + I_ped + energy output, sourced into the next stage |
 | ibp | output | near ground, into a diode load | a copy of I0 plus the band-pass current, for the trim procedure |
 | iref | output | near ground, into a diode load | a copy of I0_lp + I_ped, which the next stage subtracts from iout |
@@ -69,7 +70,7 @@ rows are the project's, beside the specification's.
 | Ratio of outputs for 100 and 50 pA at 50 Hz | 3.4 to 4.6 | 3.971 | slow_cold sample 6 | 3.971 to 4.022 over 30 samples | transistors, extracted band-pass core | met |
 | Rejection of a 10 Hz tone | at least 30 dB | 37.65 dB | slow_cold | 37.65 to 40.01 | transistors, extracted band-pass core | met |
 | Input-referred noise, 1 to 100 Hz | at most 1.5 pA rms | 0.819 pA | fast_hot | 0.655 to 0.819 | .noise estimate, extracted band-pass core | met |
-| Supply power at 0.7 V and 27 C | at most 30 nW | 21.38 nW | fast_hot | 12.56 to 21.38 | transistors, extracted band-pass core | met |
+| Supply power at 0.7 V and 27 C, at mid-code (64), before trim | at most 30 nW | 21.38 nW | fast_hot | 12.56 to 21.38 | transistors, extracted band-pass core | met |
 | Settled output for 100 pA at 50 Hz, tt | 13.3 to 20 pA | 15.63 pA | tt | 15.63 | transistors, extracted band-pass core | met |
 | Settled output for 100 pA at 50 Hz, every corner | 10 to 25 pA | 14.28 pA | fast_hot | 14.28 to 15.63 | transistors, extracted band-pass core | met |
 | Smallest phase margin of the local loops | at least 45 deg | 66.45 deg | fast_hot | 66.45 to 67.47 | schematic | met |
