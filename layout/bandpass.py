@@ -294,7 +294,9 @@ def e_cell(drawing, name, kind, left, base, nets, bus_y):
     y = base
     hv = []
 
-    # Mirror pair, sources on the left as drawn, tied down to a substrate tie below them
+    # Mirror pair, sources on the left as drawn, tied down to a substrate tie below them and to a second one on
+    # their left at mid-height, so that no part of their N+ lies more than 20 um from a tie (xfw's pair is 40 um
+    # tall)
     if "xn2" in sizes:
         mirror = drawing.devices[f"{name}.xn2"]
         gap = 0.6
@@ -312,6 +314,8 @@ def e_cell(drawing, name, kind, left, base, nets, bus_y):
         drawing.rect("m1", xn2.strip_right - 0.16, xn2.top - 0.1, xn2.strip_right, bar_y + 0.13)
         wires.bar("m", bar_y, start, xn3.poly[1])
         wires.strip("out", xn3, "right")
+        side = drawing.place("ties.ptap", left - 2.3, xn2.middle - 0.5)
+        drawing.rect("m1", side.x + 0.5, xn2.middle - 0.15, xn2.strip_left + 0.16, xn2.middle + 0.15)  # to the source
         hv += [(xn2, 0.6), (xn3, 0.6)]
         y = xn2.top + 2.0
     else:
