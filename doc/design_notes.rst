@@ -457,6 +457,20 @@ circuits/eplus.sp and circuits/eminus.sp (commit 11dcd59). The band-pass's loads
 extraction. The E cells that the squarer and the low-pass use carry no wire estimate since then, and those
 blocks are not drawn yet.
 
+The tall mirror pair lay out of reach of its substrate ties
+-----------------------------------------------------------
+
+LU.b asks for a substrate tie within 20 um of every part of an N+ diffusion outside NWell. The E- cell tied
+its mirror pair only from below, and its sink from the left. In xfw the pair is 40/4 um, so the middle 8.1
+um of both devices lay more than 20 um from either tie, at (216.07, 364.75) and (221.35, 366.238) in the
+layout of commit 2bc61b1. The sign-off's DRC runs two of the kit's decks. The main deck flags an N+ shape
+under LU.b only when no part of it lies within 20 um of a tie, and the maximal deck has no LU.b, so the
+sign-off passed that layout. Each E- cell now carries a second 1 x 1 um ptap on the left of its mirror pair
+at mid-height, joined to xn2's source strip by a Metal1 stub. A KLayout run that grows the ties by 20 um and
+subtracts them from each diffusion (LU.b and, for the P+ in NWell against the N+ well ties, LU.a) finds
+nothing left on the layout of commit e3019c7, and LU.b finds nothing with the ties grown by 14 um either.
+This reading is not part of CI.
+
 The drawn array's dummy units looked like state capacitors
 ----------------------------------------------------------
 

@@ -9,7 +9,8 @@ plan and the specification. Cases D1 to D7 come from the review of the first cut
 the first cut), which measured each failing case on the first cut's circuits. Cases E1 to E10 come from the
 review of the landed channel and F1 to F5 from the review of the margins landing (Design review, Review of
 the landed channel; Review of the margins landing); their status is the one at this landing, from the
-clean-clone CI run of commit 64a6e78 that the README names, unless a row names another run.
+clean-clone CI run of commit 64a6e78, unless a row names another run. F6 comes from a run of the kit's
+latch-up rules on the layout of commit 2bc61b1, read for each part of a diffusion.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +333,14 @@ clean-clone CI run of commit 64a6e78 that the README names, unless a row names a
        devices are 4.5/21 um, which lifted their sinks from 4.47 to 5 UT at slow_cold, 0 C, 0.65 V.
      - headroom row at every corner and condition, from the band-pass bench's operating points. Status:
        closed; at least 4.56 UT, against a target of 4.5 UT.
+   * - F6
+     - The middle 8.1 um of xfw's 40/4 um mirror pair lay more than 20 um from a substrate tie (LU.b), at
+       (216.07, 364.75) and (221.35, 366.238). The kit's main deck, which the sign-off's DRC runs, flags an
+       N+ shape under LU.b only when no part of it lies within 20 um of a tie, so the sign-off passed.
+     - breaks a rule of the kit (latch-up)
+     - Each E- cell carries a second substrate tie on the left of its mirror pair at mid-height, joined to
+       xn2's source strip (Design notes, The tall mirror pair lay out of reach of its substrate ties).
+     - A KLayout run on the layout of commit e3019c7 that subtracts the ties grown by 20 um from each
+       diffusion, for LU.b and LU.a, outside CI. Status: closed; nothing is left, and on the layout of
+       commit 2bc61b1 the same run finds the two parts above. DRC, LVS and q_drawn pass in the clean-clone
+       CI run of commit e3019c7.

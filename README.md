@@ -20,16 +20,16 @@ the capacitors. The channel runs from 0.65 to 0.8 V over 0 to 50 C within 30 nW.
 |---|---|---|---|
 | vdd | supply | 0.65 to 0.8 V | only supply |
 | gnd | supply | 0 V | substrate and ground |
-| iin | input | near vdc, which is 0.34 V at tt (code 66), 0.23 V at slow_cold (code 112) and 0.51 V at fast_hot (code 26), each at the corner's own temperature and supply (`signoff sim` of the model bench at each corner on commit 5a97265, extracted band-pass core) | signal current, class A down to -I0 |
-| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of the CI run of commit 64a6e78) |
+| iin | input | near vdc, which is 0.34 V at tt (code 66), 0.23 V at slow_cold (code 112) and 0.51 V at fast_hot (code 26), each at the corner's own temperature and supply (model bench of the clean-clone CI run of commit e3019c7, extracted band-pass core) | signal current, class A down to -I0 |
+| iout | output | a 5/10 um lv nmos diode load | I0_lp + I_ped + energy output, 60.2 pA at zero input at tt (channel bench of the CI run of commit e3019c7) |
 | ibp | output | a 5/10 um lv nmos diode load | a copy of the band-pass current, I0 + ibp, read by the trim procedure |
 | iref | output | a 5/10 um lv nmos diode load | a copy of I0_lp + I_ped that the next stage subtracts from iout |
 | trim0 to trim6 | input | 0 or vdd | static trim code, trim0 the least significant bit, mid-code 64; every bias current is (54 + code)/118 of its mid-code value |
 
 ## Results
 
-The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit 64a6e78
-(2026-12-24, started 23:55 UTC, `CI=true bash .ci/run` with an empty HOME and a plain PATH, 921 s on 8
+The tables are the spec/table.md of the two `signoff run`s in the clean-clone CI run of commit e3019c7
+(2026-12-26, started 02:33 UTC, `CI=true bash .ci/run` with an empty HOME and a plain PATH, 1701 s on 8
 cores). That run ended in SIGNOFF PASS for signoff/bandpass.toml and SIGNOFF OPEN for
 signoff/gamma_channel.toml. The one row that fails, ref_offset, stands in signoff/pending with its best
 figure; every other row of the specification and of the project's own is met at every corner, and the
@@ -61,29 +61,29 @@ The channel, signoff/gamma_channel.toml:
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | f0 after trim at 27 C and 0.7 V, each process corner (extracted core) | at least 48.5, at most 51.5 | 50.189 | Hz | tt temp=27 vdd=0.7 | 50.015 | 50.189 | met on the schematic |
-| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 53.486 | Hz | tt temp=50 vdd=0.8 | 46.566 | 53.486 | met on the schematic |
-| band-pass Q | at least 1.7, at most 2.3 | 1.9813 |  | fast_hot | 1.9813 | 2.0068 | met on the schematic |
-| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 3.971 |  | slow_cold sample 6 | 3.971 | 4.0217 | met on the schematic |
-| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 37.653 | dB | slow_cold | 37.653 | 40.008 | met on the schematic |
-| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 0.81871 | pA | fast_hot | 0.65461 | 0.81871 | met on the schematic |
+| f0 with the code trimmed at 27 C and 0.7 V held over 0 to 50 C and 0.65 to 0.8 V | at least 45, at most 55 | 53.485 | Hz | tt temp=50 vdd=0.8 | 46.566 | 53.485 | met on the schematic |
+| band-pass Q | at least 1.7, at most 2.3 | 1.9812 |  | fast_hot | 1.9812 | 2.0066 | met on the schematic |
+| settled output for 100 pA over that for 50 pA peak at 50 Hz, every corner and mismatch sample | at least 3.4, at most 4.6 | 3.971 |  | slow_cold sample 6 | 3.971 | 4.0237 | met on the schematic |
+| settled output for a 10 Hz tone below that for a 50 Hz tone of equal amplitude, after trim | at least 30 | 37.661 | dB | slow_cold | 37.661 | 40.002 | met on the schematic |
+| input-referred noise over 1 to 100 Hz at the band-pass output, rms (schematic .noise estimate) | at most 1.5 | 0.81872 | pA | fast_hot | 0.65464 | 0.81872 | met on the schematic |
 | supply power at 0.7 V and 27 C | at most 30 | 21.382 | nW | fast_hot temp=27 vdd=0.7 | 12.559 | 21.382 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 15.625 | pA | tt | 15.625 | 15.625 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 14.279 | pA | fast_hot | 14.279 | 15.625 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone at the typical corner (16.7 pA nominal) | at least 13.3, at most 20 | 15.628 | pA | tt | 15.628 | 15.628 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, every corner | at least 10, at most 25 | 14.278 | pA | fast_hot | 14.278 | 15.628 | met on the schematic |
 | smallest phase margin over the channel's local feedback loops | at least 45 | 66.449 | deg | fast_hot | 66.449 | 67.466 | met on the schematic |
 | bias core within 10% of its final current after a supply ramp of 10 us and of 10 ms | at most 20 | 10.518 | ms | slow_cold ramp_time=0.01 | 0.19102 | 10.518 | met on the schematic |
-| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 | 3.3564 | % | fast_hot | 0.94352 | 3.3564 | met on the schematic |
-| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.24993 | % | slow_cold | 0.14356 | 0.24993 | met on the schematic (stretch) |
+| model against transistors, settled output for a 100 pA, 50 Hz tone | at most 10 | 3.3498 | % | fast_hot | 0.93137 | 3.3498 | met on the schematic |
+| band-pass THD for a 100 pA peak input (transistors) | at most 1 | 0.24877 | % | slow_cold | 0.14359 | 0.24877 | met on the schematic (stretch) |
 | 100 pA peak against integrated input noise (model) | at least 40 | 41.777 | dB | fast_hot | 41.777 | 43.721 | met on the schematic (stretch) |
-| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 23.324 | pA | slow_cold sample 4 | 1.7238 | 23.324 | missed on the schematic |
-| smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.5608 | UT | fast_hot temp=50 vdd=0.65 | 4.5608 | 5.1134 | met on the schematic |
+| zero-input iout less iref, a quarter of the 16.7 pA full-scale output, so the next stage can subtract the pedestal | at most 4 | 23.325 | pA | slow_cold sample 4 | 1.7185 | 23.325 | missed on the schematic |
+| smallest drain-source voltage over the saturated devices of the signal path and bias lines, in thermal voltages | at least 4 | 4.5608 | UT | fast_hot temp=50 vdd=0.65 | 4.5608 | 5.1135 | met on the schematic |
 | largest trim step as a percent of the mid-code trimmed current | at most 2 | 0.85011 | % | fast_hot | 0.84931 | 0.85011 | met on the schematic |
 | largest trim step as a percent of the trimmed current at its own code, over all 128 codes | at most 2 | 1.8493 | % | slow_cold | 1.8469 | 1.8493 | met on the schematic |
 | code 0 trimmed current over the mid-code current | at most 0.7 | 0.45841 |  | fast_hot | 0.45792 | 0.45841 | met on the schematic |
 | code 127 trimmed current over the mid-code current | at least 1.3 | 1.5332 |  | fast_hot | 1.5332 | 1.5336 | met on the schematic |
-| band-pass Q at each corner and over its ten mismatch samples, within the specification's 2 +- 15 % | at least 1.7, at most 2.3 | 1.8381 |  | fast_hot sample 1 | 1.8381 | 2.0812 | met on the schematic |
+| band-pass Q at each corner and over its ten mismatch samples, within the specification's 2 +- 15 % | at least 1.7, at most 2.3 | 1.838 |  | fast_hot sample 1 | 1.838 | 2.0813 | met on the schematic |
 | codes between the trimmed code and the nearer end of 0 to 127, at each corner and over its ten mismatch samples | at least 4 | 7 |  | slow_cold sample 9 | 7 | 63 | met on the schematic |
-| settled output for a 100 pA peak, 50 Hz tone after trim, at each corner and over its ten mismatch samples, within energy_out's limits | at least 10, at most 25 | 11.032 | pA | fast_hot sample 3 | 11.032 | 19.801 | met on the schematic |
-| sigma of the zero-input output over the ten mismatch samples at each corner | at most 10 | 6.4847 | pA | fast_hot, sigma of 10 samples | 5.5591 | 6.4847 | met on the schematic |
+| settled output for a 100 pA peak, 50 Hz tone after trim, at each corner and over its ten mismatch samples, within energy_out's limits | at least 10, at most 25 | 11.042 | pA | fast_hot sample 3 | 11.042 | 19.799 | met on the schematic |
+| sigma of the zero-input output over the ten mismatch samples at each corner | at most 10 | 6.4845 | pA | fast_hot, sigma of 10 samples | 5.5595 | 6.4845 | met on the schematic |
 | zero-input current of the LOG_lp diode, at least half an I0_lp unit, at each corner and over its ten mismatch samples | at least 14 | 39.533 | pA | slow_cold sample 2 | 39.533 | 78.559 | met on the schematic |
 | largest gate current drawn from a node of LOG_lp, the low-pass or EXP_out at mid-code, 1% of I0_lp | at most 0.3 | 0.26245 | pA | fast_hot | 0.054807 | 0.26245 | met on the schematic |
 
@@ -92,7 +92,7 @@ planted layout fault caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.0353 |  | fast_hot | 2.0078 | 2.0353 | met |
+| band-pass Q of the drawn biquad alone, from its extracted netlist | at least 1.7, at most 2.3 | 2.0351 |  | fast_hot | 2.0077 | 2.0351 | met |
 
 The datasheet (doc/datasheet.md) gives the same rows with the trim, power-up and model figures. The
 numerical floor of the tone benches is recorded in doc/floor.rst, the noise contributors in
