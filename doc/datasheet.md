@@ -207,8 +207,8 @@ The band-pass core is drawn by layout/bandpass.py from the kit's PCells, with C1
 capacitors of 3.49 pF in a common-centroid array ringed by dummies. It passes the kit's DRC and matches
 its schematic in LVS (47 devices, 7 ports), and its extracted netlist gives Q = 2.008 to 2.035 at the
 three corners (signoff/bandpass.toml, the clean-clone CI run of commit e3019c7). Every part of each N+ diffusion
-outside NWell lies within 20 um of a substrate tie (LU.b). The kit's deck that the sign-off runs flags an
-N+ diffusion under LU.b only when no part of it is that near a tie, so this was read for each part by a
+outside NWell lies within 20 um of a substrate tie (LU.b). The kit's main deck, which the sign-off runs, flags
+an N+ diffusion under LU.b only when no part of it is that near a tie, so this was read for each part by a
 KLayout run on the layout of commit e3019c7, outside CI.
 
 ![Drawn band-pass core](layout.png)
